@@ -1,0 +1,1 @@
+"""Measurement code: turns the benches' wrdata files into the specification's figures."""

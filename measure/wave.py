@@ -1,0 +1,118 @@
+"""Reading wrdata files and taking tones out of transient waveforms."""
+
+import math
+import os
+
+import numpy as np
+
+
+class WaveformError(Exception):
+    """A waveform file is missing, garbled or does not cover what is asked of it."""
+
+
+def read(path, names):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of arrays keyed by the requested column names, plus 'time'.
+    """
+    if not os.path.isfile(path):
+        raise WaveformError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise WaveformError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise WaveformError(f"{path}:{number}: not a number: {line.strip()}") from None
+    if not header or header[0] != "time":
+        raise WaveformError(f"{path}: the first column is not time")
+    if len(rows) < 2:
+        raise WaveformError(f"{path}: {len(rows)} data rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{path}: a value is not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError(f"{path}: time does not increase")
+    columns = {"time": time}
+    for name in names:
+        if name not in header:
+            raise WaveformError(f"{path}: no column {name} (has {' '.join(header)})")
+        columns[name] = table[:, header.index(name)]
+    return columns
+
+
+def read_params(path, names):
+    """Read 'name value' lines that a deck echoed; every requested name must be there once."""
+    if not os.path.isfile(path):
+        raise WaveformError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise WaveformError(f"{path}:{number}: expected 'name value': {line.strip()}")
+            try:
+                value = float(fields[1])
+            except ValueError:
+                raise WaveformError(f"{path}:{number}: not a number: {fields[1]}") from None
+            if fields[0] in values:
+                raise WaveformError(f"{path}:{number}: {fields[0]} given twice")
+            values[fields[0]] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise WaveformError(f"{path}: missing {' '.join(missing)}")
+    return values
+
+
+def window(time, values, start, stop):
+    """The samples of values in [start, stop], with the end points interpolated in.
+
+    Fails where the waveform does not reach both ends: a truncated run gives no figure.
+    """
+    span = stop - start
+    if span <= 0:
+        raise WaveformError(f"empty window {start} to {stop}")
+    slack = 1e-6 * span
+    if time[0] > start + slack or time[-1] < stop - slack:
+        raise WaveformError(
+            f"waveform covers {time[0]:.4g} to {time[-1]:.4g} s, window is {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    clipped_time = np.concatenate(([start], time[inside], [stop]))
+    clipped = np.concatenate(([np.interp(start, time, values)], values[inside],
+                              [np.interp(stop, time, values)]))
+    return clipped_time, clipped
+
+
+def tone(time, values, frequency, start, stop):
+    """Complex amplitude A of the tone, so that values ~ Re(A exp(j 2 pi f t)).
+
+    The window must hold whole periods of the tone. The integral is trapezoidal over the
+    simulator's own points, which suits the uneven time step of a transient.
+    """
+    cycles = frequency * (stop - start)
+    if frequency <= 0 or abs(cycles - round(cycles)) > 1e-6 * max(cycles, 1) or round(cycles) < 1:
+        raise WaveformError(f"{frequency:.6g} Hz has {cycles:.6g} periods in the window, not a whole number")
+    clipped_time, clipped = window(time, values, start, stop)
+    if len(clipped_time) < 8 * round(cycles):
+        raise WaveformError(f"{len(clipped_time)} points for {round(cycles)} periods of {frequency:.6g} Hz")
+    phasor = np.exp(-2j * math.pi * frequency * clipped_time)
+    return 2.0 / (stop - start) * np.trapezoid(clipped * phasor, clipped_time)
+
+
+def mean(time, values, start, stop):
+    """Time average over the window."""
+    clipped_time, clipped = window(time, values, start, stop)
+    return np.trapezoid(clipped, clipped_time) / (stop - start)
+
+
+def db20(ratio):
+    return 20.0 * math.log10(ratio)
