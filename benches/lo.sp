@@ -1,6 +1,5 @@
 LO chain: div2, phasegen and the quad's final inverters at fs = 402 MHz
 
-.param vdd=1.5
 .param fck=804e6
 .param tck={1/fck}
 .param tedge=60p
