@@ -142,6 +142,20 @@ Start-up bound tripped on offset
    offset trips (about 15 times the input offset with the switches on). The bound is
    100 mV; a latch sits near a rail.
 
+Whole receiver
+--------------
+
+Image rejection under mismatch at ss (open)
+   In the 16-sample mismatch run at ss (``signoff run signoff/cuniq.toml``) five samples
+   fall under 30 dB, the worst at 27.4 dB, against 44.0 dB without mismatch. The I/Q
+   phase error has a sigma of 2.1 degrees and the gain error 3.8%. The samples with the
+   largest errors are those whose LO pulses differ most: at 1.3 V and 0 C the supply is
+   close to Vtn + |Vtp|, so the small devices of the divider and phase generator turn Vth
+   mismatch into several picoseconds of edge error each. Re-timing every pulse edge with
+   the 2fs clock (LO1 = CKP.QB and so on, where the divider output only enables the
+   pulse) or a larger LO chain within the power limit are the candidates; the row stands
+   in ``signoff/pending`` meanwhile.
+
 Benches and measurement
 -----------------------
 
