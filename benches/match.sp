@@ -54,7 +54,6 @@ cl_oqn oqn 0 2p
 set num_threads=1
 option num_threads=1
 run
-rusage cputime
 set wr_singlescale
 set wr_vecnames
 set numdgt=7
