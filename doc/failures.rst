@@ -148,10 +148,12 @@ Whole receiver
 Image rejection under mismatch at ss (open)
    In the 16-sample mismatch run at ss (``signoff run signoff/cuniq.toml``) five samples
    fall under 30 dB, the worst at 27.4 dB, against 44.0 dB without mismatch. The I/Q
-   phase error has a sigma of 2.1 degrees and the gain error 3.8%. The samples with the
-   largest errors are those whose LO pulses differ most: at 1.3 V and 0 C the supply is
-   close to Vtn + |Vtp|, so the small devices of the divider and phase generator turn Vth
-   mismatch into several picoseconds of edge error each. Re-timing every pulse edge with
+   phase error has a sigma of 2.1 degrees and the gain error 3.8%. The LO pulse widths
+   (duty sigma 0.4% of the period) explain part of it: in sample 11 the shortest phase-2
+   pulse goes with the largest gain error, but sample 12 does not fit that reading, and
+   the errors have not been split between the LO chain, the switches and the TIAs. At
+   1.3 V and 0 C the supply is close to Vtn + |Vtp|, so the small devices of the divider
+   and phase generator are the likely main source. Re-timing every pulse edge with
    the 2fs clock (LO1 = CKP.QB and so on, where the divider output only enables the
    pulse) or a larger LO chain within the power limit are the candidates; the row stands
    in ``signoff/pending`` meanwhile.
