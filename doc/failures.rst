@@ -53,8 +53,8 @@ TIA
 ---
 
 No headroom for the input pair at ss
-   pfet_01v8 |VGS| is about 1.0 to 1.1 V at ss for L of 0.5 um and more, which leaves
-   nothing at a 0.30 V input common mode. The pair is now L = 0.25 um, very wide, in weak
+   the pfet_01v8 gate-source magnitude is about 1.0 to 1.1 V at ss for L of 0.5 um and
+   more, which leaves nothing at a 0.30 V input common mode. The pair is now L = 0.25 um, very wide, in weak
    inversion.
 
 Model bin missing
@@ -152,8 +152,8 @@ Image rejection under mismatch at ss (open)
    (duty sigma 0.4% of the period) explain part of it: in sample 11 the shortest phase-2
    pulse goes with the largest gain error, but sample 12 does not fit that reading, and
    the errors have not been split between the LO chain, the switches and the TIAs. At
-   1.3 V and 0 C the supply is close to Vtn + |Vtp|, so the small devices of the divider
-   and phase generator are the likely main source. Re-timing every pulse edge with
+   1.3 V and 0 C the supply is close to Vtn plus the magnitude of Vtp, so the small
+   devices of the divider and phase generator are the likely main source. Re-timing every pulse edge with
    the 2fs clock (LO1 = CKP.QB and so on, where the divider output only enables the
    pulse) or a larger LO chain within the power limit are the candidates; the row stands
    in ``signoff/pending`` meanwhile.
@@ -175,3 +175,15 @@ Window length rounded
    Results of ``.meas`` lines in the netlist part are not vectors inside ``.control``,
    which voided a run that used them there. Benches that need them use ``meas`` inside
    the control block.
+
+Sign-off and CI
+---------------
+
+Lock check failed beside the locked limits
+   The clean-clone CI check was run with nothing beside the clone, where ``signoff``'s
+   lock check has no folder to compare and stands not applicable. Run beside the folder
+   of locked limits, the check compares every file there, and that folder holds a short
+   note named ``README.md`` besides the limits file; the project's README.md described
+   CUNIQ, so the lock failed and CI with it. The project now keeps README.md as the
+   unchanged copy of that note and its own README in ``README.rst``, and the clean-clone
+   check is run from a clone placed beside the locked folder, as CI places it.
