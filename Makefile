@@ -8,8 +8,10 @@ SAMPLES ?= 16
 BENCHES ?= rx tia match lo quad
 JOBS ?= 8
 PYTHON ?= python3
+# the klayout module: the machine's own Python, where it is set
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: tb mc test signoff layout extract model clean
+.PHONY: tb mc test signoff layout extract layout-png model clean
 
 tb:
 	signoff sim $(CONFIG) $(BENCHES) -j $(JOBS) --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
@@ -23,9 +25,14 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-layout extract:
-	@echo "make $@: the quad is not drawn yet (listed in signoff/pending)" >&2
-	@exit 1
+layout:
+	$(KLAYOUT_PYTHON) layout/quad.py
+
+extract: layout
+	signoff extract signoff/quad.toml quad
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/quad_png.py
 
 model:
 	@echo "make model: the model is not built yet (listed in signoff/pending)" >&2

@@ -3,6 +3,9 @@ LO chain: div2, phasegen and the quad's final inverters at fs = 402 MHz
 .param fck=804e6
 .param tck={1/fck}
 .param tedge=60p
+* RST falls in the middle of the seventh CKP-high half period, while latch Q is opaque
+* and latch I already holds the reset state
+.param trel={1n + 6.25*tck + tedge/2}
 
 * supply ramp from zero
 vsup vdd 0 pwl(0 0 0.2n 0 3.2n {vdd})
@@ -14,9 +17,13 @@ vckn ckn_src 0 pulse(0 {vdd} {1n+tck/2} {tedge} {tedge} {tck/2-tedge} {tck})
 rckp ckp_src ckp 50
 rckn ckn_src ckn 50
 
+* divider reset, held high through the ramp and released 5.6 ns after it, 1 kohm source
+vrst rst_src 0 pwl(0 0 0.2n 0 3.2n {vdd} {trel-50p} {vdd} {trel+50p} 0)
+rrst rst_src rst 1k
+
 * LO chain, with the top level's wire load estimates
-xdiv ckp ckn i ib q qb vdd vss div2
-xpg i ib q qb lob1 lob2 lob3 lob4 vdd vss phasegen
+xdiv ckp ckn rst i ib q qb vdd vss div2
+xpg ckp ckn i ib q qb lob1 lob2 lob3 lob4 vdd vss phasegen
 cw_ckp ckp vss 20f
 cw_ckn ckn vss 20f
 cw_i i vss 8f
@@ -38,18 +45,18 @@ rbin bin cm 100
 rbqp bqp cm 100
 rbqn bqn cm 100
 
-.save v(vdd) i(vsup) v(ckp) v(ckn) v(i) v(ib) v(q) v(qb) v(lob1) v(lob2) v(lob3) v(lob4) v(xq.lo1) v(xq.lo2) v(xq.lo3) v(xq.lo4)
+.save v(vdd) i(vsup) i(vckp) i(vckn) v(ckp) v(ckn) v(rst) v(i) v(ib) v(q) v(qb) v(xq.lo1) v(xq.lo2) v(xq.lo3) v(xq.lo4)
 .option num_threads=1
-.tran 1p 110n 0 2p uic
+.tran 1p 45.2n 0 2p uic
 
 .control
 set num_threads=1
 run
 
-* window: 20 periods of fs after 60 ns of settling, edges from one period near its end
+* window: 10 periods of fs after 20 ns, edges from one period near its end
 let tper = 2/804e6
-let t0 = 60e-9
-let t1 = t0 + 20*tper
+let t0 = 20e-9
+let t1 = t0 + 10*tper
 let tlast = t1 - 2*tper
 meas tran vdd_v avg v(vdd) from=$&t0 to=$&t1
 let vhalf = vdd_v/2
@@ -58,22 +65,44 @@ let vhalf = vdd_v/2
 let psup = -v(vdd)*i(vsup)*1e3
 meas tran power_mw avg psup from=$&t0 to=$&t1
 
-* switch-gate edges at the turn-on level (0.6 V) and at VDD/2
+* clock line load, from the charge that each clock source gives over one rising half period
+let tck = 1/804e6
+let tckp_up = 1e-9 + 16*tck
+let tckp_end = tckp_up + tck/2
+let tckn_up = tckp_up + tck/2
+let tckn_end = tckn_up + tck/2
+meas tran charge_ckp integ i(vckp) from=$&tckp_up to=$&tckp_end
+meas tran charge_ckn integ i(vckn) from=$&tckn_up to=$&tckn_end
+let load = -charge_ckp/vdd_v
+if -charge_ckn/vdd_v > load
+  let load = -charge_ckn/vdd_v
+end
+let load = load*1e15
+echo "ck_load_ff = $&load"
+
+* Switch turn-on level, 0.78 V: the 0.30 V switch common mode plus the threshold of the
+* nfet_01v8_lvt switch (W 112, L 0.15) at ff, 70 C. Its kit-model vth is 0.48 V with the
+* source at 0 V and 0.52 V with the source at 0.30 V (ngspice op of that one device with
+* the ff model files of signoff sim lo). The lower one is taken, so that overlap is
+* judged conservatively.
+let von = 0.78
+
+* switch-gate edges at the turn-on level and at VDD/2
 foreach k 1 2 3 4
-  meas tran ton_rise$k when v(xq.lo$k)=0.6 rise=1 from=$&tlast
+  meas tran ton_rise$k when v(xq.lo$k)=$&von rise=1 from=$&tlast
   let tfrom = ton_rise$k
-  meas tran ton_fall$k when v(xq.lo$k)=0.6 fall=1 from=$&tfrom
+  meas tran ton_fall$k when v(xq.lo$k)=$&von fall=1 from=$&tfrom
   meas tran thalf_rise$k when v(xq.lo$k)=$&vhalf rise=1 from=$&tlast
   let tfrom = thalf_rise$k
   meas tran thalf_fall$k when v(xq.lo$k)=$&vhalf fall=1 from=$&tfrom
 end
 
-* duty as a fraction of the period
+* pulse widths
 foreach k 1 2 3 4
-  let duty = (ton_fall$k - ton_rise$k)/tper
-  echo "duty_on$k = $&duty"
-  let duty = (thalf_fall$k - thalf_rise$k)/tper
-  echo "duty_half$k = $&duty"
+  let width = (ton_fall$k - ton_rise$k)*1e12
+  echo "width_on_ps$k = $&width"
+  let width = (thalf_fall$k - thalf_rise$k)*1e12
+  echo "width_half_ps$k = $&width"
 end
 
 * I and Q from the pulse centres and widths at the turn-on level
@@ -129,11 +158,48 @@ let gap = 100*gap*1e-12/tper
 echo "overlap_ps = $&overlap"
 echo "gap_pct = $&gap"
 
-* frequency of LO1 and the order of the phases, at VDD/2
-meas tran tlo1_a when v(xq.lo1)=$&vhalf rise=1 from=$&t0
-meas tran tlo1_b when v(xq.lo1)=$&vhalf rise=20 from=$&t0
-let f_lo1 = 19e-6/(tlo1_b - tlo1_a)
+* level where a falling phase meets the next rising one, as a share of VDD
+let vhigh = 0.9*vdd_v
+meas tran tdrop1 when v(xq.lo1)=$&vhigh fall=1 from=$&tlast
+meas tran tdrop2 when v(xq.lo2)=$&vhigh fall=1 from=$&tlast
+meas tran tdrop3 when v(xq.lo3)=$&vhigh fall=1 from=$&tlast
+meas tran tdrop4 when v(xq.lo4)=$&vhigh fall=1 from=$&tlast
+meas tran tmeet12 when v(xq.lo1)=v(xq.lo2) cross=1 from=$&tdrop1
+meas tran tmeet23 when v(xq.lo2)=v(xq.lo3) cross=1 from=$&tdrop2
+meas tran tmeet34 when v(xq.lo3)=v(xq.lo4) cross=1 from=$&tdrop3
+meas tran tmeet41 when v(xq.lo4)=v(xq.lo1) cross=1 from=$&tdrop4
+meas tran vmeet12 find v(xq.lo1) at=$&tmeet12
+meas tran vmeet23 find v(xq.lo2) at=$&tmeet23
+meas tran vmeet34 find v(xq.lo3) at=$&tmeet34
+meas tran vmeet41 find v(xq.lo4) at=$&tmeet41
+let meet = vmeet12
+if vmeet23 > meet
+  let meet = vmeet23
+end
+if vmeet34 > meet
+  let meet = vmeet34
+end
+if vmeet41 > meet
+  let meet = vmeet41
+end
+let meet = meet/vdd_v
+echo "cross_vdd = $&meet"
+
+* frequency of LO1 from its rises over the last four periods, and the order of the
+* phases, at VDD/2
+* The rises are counted without a measure, so that a divider that starts late or not at
+* all gives a failing figure instead of a void run.
+let tend = t1 - 4*tper
+let lo1_up = v(xq.lo1) gt vhalf
+let npts = length(lo1_up)
+let up_now = lo1_up[1,npts-1]
+let up_before = lo1_up[0,npts-2]
+let tnow = time[1,npts-1]
+let rise_in = up_now*(1 - up_before)*(tnow ge tend)*(tnow le t1)
+let lo1_rises = mean(rise_in)*length(rise_in)
+let f_lo1 = 1e-6*lo1_rises/(t1 - tend)
 echo "f_lo1_mhz = $&f_lo1"
+meas tran tlo1_a when v(xq.lo1)=$&vhalf rise=1 from=$&tend
 meas tran tlo2 when v(xq.lo2)=$&vhalf rise=1 from=$&tlo1_a
 meas tran tlo3 when v(xq.lo3)=$&vhalf rise=1 from=$&tlo1_a
 meas tran tlo4 when v(xq.lo4)=$&vhalf rise=1 from=$&tlo1_a
@@ -141,13 +207,38 @@ let step12 = (tlo2 - tlo1_a)/tper
 let step23 = (tlo3 - tlo2)/tper
 let step34 = (tlo4 - tlo3)/tper
 let order = (abs(step12 - 0.25) lt 0.125)*(abs(step23 - 0.25) lt 0.125)*(abs(step34 - 0.25) lt 0.125)
+let order = order*(abs(f_lo1 - 402) lt 4)
 echo "lo_order = $&order"
 
-* divider start-up from the ramp, then Q lags I and clock-to-output delay
-let split = abs(v(i) - v(ib))
-meas tran t_split when split=$&vhalf rise=1
-let start = t_split*1e9
+* reset held with the clock running: I high and Q low over the 3 ns before the release edge
+let trel = 1e-9 + 6.25/804e6
+let thold = trel - 3e-9
+let tstop = trel - 100e-12
+let hold_i = v(i) - v(ib)
+let hold_q = v(qb) - v(q)
+meas tran hold_i_min min hold_i from=$&thold to=$&tstop
+meas tran hold_q_min min hold_q from=$&thold to=$&tstop
+let hold = hold_i_min
+if hold_q_min < hold
+  let hold = hold_q_min
+end
+let hold = hold/vdd_v
+echo "rst_hold_vdd = $&hold"
+
+* start after release: first Q rise, then I at the fifteenth CKN rise
+* From the reset state (I high, Q low) Q rises on the seventh CKN rise, and I is
+* high at every odd one.
+meas tran t_release when v(rst)=$&vhalf fall=1
+meas tran t_first when v(q)=$&vhalf rise=1 from=$&t_release
+let start = (t_first - t_release)*1e9
 echo "div_start_ns = $&start"
+meas tran t_check when v(ckn)=$&vhalf rise=15
+meas tran vi_check find v(i) at=$&t_check
+meas tran vib_check find v(ib) at=$&t_check
+let state = (vi_check - vib_check gt vhalf) - (vib_check - vi_check gt vhalf)
+echo "div_state = $&state"
+
+* Q lags I, and clock-to-output delay
 meas tran ti_rise when v(i)=$&vhalf rise=1 from=$&t0
 meas tran tq_rise when v(q)=$&vhalf rise=1 from=$&ti_rise
 let q_lag = 360*(tq_rise - ti_rise)/tper

@@ -1,29 +1,22 @@
 CUNIQ input match: S11 at 402 and 405 MHz from one transient of the whole receiver
-.include $ROOT/spice/bias.spice
-.include $ROOT/spice/cuniq.spice
+.include $ROOT/benches/receiver.inc
 
 * two tones; 134 periods of 402 MHz are also 135 of 405 MHz
 .param fs=402e6
 .param f1=402e6 f2=405e6
 .param arf=20m
-.param tsettle=0.4u
+* 0.9 us of settling, as the rx bench: the outputs drift under 1% of the
+* 3 MHz tone across the window (the post script refuses the window otherwise)
+.param tsettle=0.9u
 .param ncyc=134
 .param twin={ncyc/f1}
 .param tedge_ck=60p
+.csparam fs={fs}
 .csparam f1={f1}
 .csparam f2={f2}
 .csparam arf={arf}
 .csparam tsettle={tsettle}
 .csparam ncyc={ncyc}
-
-* supply ramp
-vvdd vdd 0 pwl(0 0 1n 0 4n {vdd})
-
-* bench clock at 2fs, antiphase, 50 ohm each
-vckp ckp_s 0 pulse(0 {vdd} 0 {tedge_ck} {tedge_ck} {0.5/(2*fs)-tedge_ck} {1/(2*fs)})
-vckn ckn_s 0 pulse({vdd} 0 0 {tedge_ck} {tedge_ck} {0.5/(2*fs)-tedge_ck} {1/(2*fs)})
-rckp ckp_s ckp 50
-rckn ckn_s ckn 50
 
 * balun stand-in: antiphase halves of the 100 ohm source around a centre
 * that floats (1 Gohm to ground), so the port takes the quad's common mode;
@@ -36,17 +29,8 @@ rsp srcp rfp 50
 rsn srcn rfn 50
 rcm cm 0 1g
 
-* bias and loads
-vibias ibs 0 pwl(0 0 1n 0 4n {vdd})
-ibias ibs ibias {2*ibias_tia}
-xdut ckp ckn rfp rfn oip oin oqp oqn ibias vdd 0 cuniq
-cl_oip oip 0 2p
-cl_oin oin 0 2p
-cl_oqp oqp 0 2p
-cl_oqn oqn 0 2p
-
 .option num_threads=1
-.save v(rfp) v(rfn) v(srcp) v(srcn)
+.save v(rfp) v(rfn) v(srcp) v(srcn) v(oip) v(oin) v(oqp) v(oqn)
 * save a little past both ends of the window
 .tran 5p {tsettle+twin+1n} {tsettle-1n} uic
 
@@ -56,9 +40,11 @@ option num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-set numdgt=7
-wrdata match.dat v(rfp) v(rfn) v(srcp) v(srcn)
-echo "f1 $&f1" > match_params.txt
+* 12 digits: at 1.4 us, 7 would merge time points 0.5 ps apart
+set numdgt=12
+wrdata match.dat v(rfp) v(rfn) v(srcp) v(srcn) v(oip) v(oin) v(oqp) v(oqn)
+echo "fs $&fs" > match_params.txt
+echo "f1 $&f1" >> match_params.txt
 echo "f2 $&f2" >> match_params.txt
 echo "arf $&arf" >> match_params.txt
 echo "tsettle $&tsettle" >> match_params.txt

@@ -1,32 +1,28 @@
 CUNIQ whole receiver: wanted tone and blocker through the 100 ohm source
-.include $ROOT/spice/bias.spice
-.include $ROOT/spice/cuniq.spice
+.include $ROOT/benches/receiver.inc
 
-* frequency plan and bench levels
+* frequency plan and bench levels; the image tone is off here (the image bench runs it)
 .param fs=402e6
-.param fw={fs+2e6} fb={fs+20e6}
-.param arf_w=2m arf_b=2m
-.param tsettle=0.4u twin=0.5u
+.param fw={fs+2e6} fi={fs-2e6} fb={fs+20e6}
+.param arf_w=2m arf_i=0 arf_b=2m
+* 0.9 us of settling: the outputs drift under 1% of the tone across the window
+* in every sample (the post script refuses the window otherwise)
+.param tsettle=0.9u twin=0.5u
 .param tedge_ck=60p
-.param von=0.6
+* switch turn-on level: the lvt switch threshold at ff, 70 C plus the 0.30 V switch
+* common mode, as the lo bench takes it
+.param von=0.78
 .csparam vdd={vdd}
 .csparam fs={fs}
 .csparam fw={fw}
+.csparam fi={fi}
 .csparam fb={fb}
 .csparam arf_w={arf_w}
+.csparam arf_i={arf_i}
 .csparam arf_b={arf_b}
 .csparam tsettle={tsettle}
 .csparam twin={twin}
 .csparam von={von}
-
-* supply ramp
-vvdd vdd 0 pwl(0 0 2n 0 7n {vdd})
-
-* bench clock at 2fs, antiphase, 50 ohm each
-vckp ckp_s 0 pulse(0 {vdd} 0 {tedge_ck} {tedge_ck} {0.5/(2*fs)-tedge_ck} {1/(2*fs)})
-vckn ckn_s 0 pulse({vdd} 0 0 {tedge_ck} {tedge_ck} {0.5/(2*fs)-tedge_ck} {1/(2*fs)})
-rckp ckp_s ckp 50
-rckn ckn_s ckn 50
 
 * balun: antiphase halves of the 100 ohm source around a floating centre;
 * arf_w and arf_b are the open-circuit differential amplitudes
@@ -38,19 +34,11 @@ rsp rf_p rfp 50
 rsn rf_n rfn 50
 rcm cm 0 1g
 
-* bias and loads
-vibias ibs 0 pwl(0 0 2n 0 7n {vdd})
-ibias ibs ibias {2*ibias_tia}
-xdut ckp ckn rfp rfn oip oin oqp oqn ibias vdd 0 cuniq
-cl_oip oip 0 2p
-cl_oin oin 0 2p
-cl_oqp oqp 0 2p
-cl_oqn oqn 0 2p
-
 .save v(rfp) v(rfn) v(oip) v(oin) v(oqp) v(oqn) i(vvdd) i(vibias)
+.save v(ckp_s) v(ckn_s) i(vckp) i(vckn)
 .save v(xdut.xq.lo1) v(xdut.xq.lo2) v(xdut.xq.lo3) v(xdut.xq.lo4)
 .save v(xdut.bip) v(xdut.bin) v(xdut.bqp) v(xdut.bqn)
-.tran 20p 0.9u 0.39u uic
+.tran 20p {tsettle+twin+1n} {tsettle-1n} uic
 
 .control
 set num_threads=1
@@ -59,13 +47,16 @@ run
 rusage all
 set wr_singlescale
 set wr_vecnames
-set numdgt=7
-wrdata rx.dat v(rfp) v(rfn) v(oip) v(oin) v(oqp) v(oqn) i(vvdd) i(vibias) v(xdut.xq.lo1) v(xdut.xq.lo2) v(xdut.xq.lo3) v(xdut.xq.lo4) v(xdut.bip) v(xdut.bin) v(xdut.bqp) v(xdut.bqn)
+* 12 digits: at 1.4 us, 7 would merge time points 0.5 ps apart
+set numdgt=12
+wrdata rx.dat v(rfp) v(rfn) v(oip) v(oin) v(oqp) v(oqn) i(vvdd) i(vibias) v(xdut.xq.lo1) v(xdut.xq.lo2) v(xdut.xq.lo3) v(xdut.xq.lo4) v(xdut.bip) v(xdut.bin) v(xdut.bqp) v(xdut.bqn) v(ckp_s) v(ckn_s) i(vckp) i(vckn)
 echo "vdd $&vdd" > rx_params.txt
 echo "fs $&fs" >> rx_params.txt
 echo "fw $&fw" >> rx_params.txt
+echo "fi $&fi" >> rx_params.txt
 echo "fb $&fb" >> rx_params.txt
 echo "arf_w $&arf_w" >> rx_params.txt
+echo "arf_i $&arf_i" >> rx_params.txt
 echo "arf_b $&arf_b" >> rx_params.txt
 echo "tsettle $&tsettle" >> rx_params.txt
 echo "twin $&twin" >> rx_params.txt

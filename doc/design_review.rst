@@ -123,3 +123,87 @@ Second review
      - Held for the plan; built in from the first cut. ``spice/bias.spice`` holds
        ``ibias_tia``; rx and match feed ``2*ibias_tia`` at IBIAS and the tia bench feeds
        ``ibias_tia``.
+
+Review of the first landing
+---------------------------
+
+One reviewer read the landed netlists, benches, measurement code and a CI run, and reran
+the rx bench with a later window; the rx bench was also rerun at ss with 0.9 us of
+settling, and the tia bench at ss with the bias moved 5%. The figures of the last column
+are from the runs named in the README's results table unless a run is named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - The rx window started before the outputs settled: at ss the I and Q outputs of
+       some samples drifted by up to 26% of the tone across the window, and a ramp over
+       one IF period lands in the IF bin. The open image-rejection row (27.4 dB) was this
+       artefact.
+     - serious
+     - The post script fits DC and a straight drift with the tones, prints the drift as
+       a share of the tone and refuses a window whose drift is over 1%. The rx, image and
+       match benches settle for 0.9 us.
+     - ``tests/test_measure.py`` (a ramp under a tone, a decaying exponential that has
+       and has not settled, drift on Q alone) and ``tests/test_image.py``,
+       ``tests/test_match.py``; rx prints ``drift_i_pct`` and ``drift_q_pct`` in every
+       sample.
+   * - 13
+     - Margin on the settled I/Q error: the gain error followed the Q-minus-I pulse-width
+       difference, and the phase error pointed at the TIAs, each with its own bias diode.
+     - serious
+     - Every pulse edge retimed by the 2fs clock in the phase generator (the divider only
+       picks the phase); one bias branch (``tiabias``) for both TIAs, so they differ
+       only by their own mirrors; the OTA's first stage reworked so that it integrates
+       at 2 MHz; TIA capacitors split into units of at most 40 um.
+     - rx over 16 samples at ss on the extracted quad (the I/Q error budget in
+       ``doc/iq_budget.rst``, made by ``measure/iq_budget.py``); the rx bench prints the
+       pulse-width and centre errors per sample (``lo_width_err_pct``,
+       ``lo_centre_err_deg``) and the tia bench the I-minus-Q difference of the two
+       TIAs on one bias branch.
+   * - 14
+     - The divider woke in either state under mismatch: the I output's phase sat near
+       -10 degrees in 7 samples at ss and near 171 in 9.
+     - serious
+     - A reset input RST (active high) forces one state; the benches hold it through the
+       supply ramp and release it in the middle of a CKP-high half period.
+     - lo bench over 16 samples at tt, ss and ff prints the state and the start time
+       (own row on the state); the planted divider fault leaves the reset without effect
+       and that row catches it.
+   * - 15
+     - LO overlap was checked only without mismatch, and the mismatch run only at ss.
+     - serious
+     - ``lo_overlap`` and ``lo_gap`` over 16 samples at tt, ss and ff, with the turn-on
+       level taken from the lvt switch threshold at ff, 70 C, plus the common mode.
+     - lo bench rows with 16 samples at each corner.
+   * - 16
+     - The RF common mode swings at the switching rate and reaches a few mV at fs,
+       hidden by the floating balun centre; the leakage row counts only the differential
+       part.
+     - moderate
+     - rx prints the port's common mode at fs, 2fs and 4fs and its peak-to-peak swing,
+       and ``leak_balun_dbm``: the differential leakage plus the common mode at fs
+       through 20 dB of balun rejection, added in phase. No decoupling was added.
+     - rx in every sample (``rf_cm_fs_mv``, ``rf_cm_2fs_mv``, ``rf_cm_4fs_mv``,
+       ``rf_cm_pp_mv``, ``leak_balun_dbm``). The swing sits at 4fs (about 30 to 40 mV),
+       where the four switching events of each period fall.
+   * - 17
+     - A loop with no unity crossing printed 180 degrees as a margin, so a wrong loop
+       break would pass.
+     - moderate
+     - The tia bench prints each loop's crossing frequency and gives no margin where
+       there is none.
+     - tia bench at tt, ss and ff.
+   * - 18
+     - The bench clock's power into CKP and CKN lies outside the power row.
+     - minor
+     - rx prints ``clock_mw``, the charge the clock sources deliver while high times
+       VDD, and ``clock_net_mw``, their net energy; the README gives it beside the power
+       row.
+     - rx at every corner.

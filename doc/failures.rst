@@ -142,21 +142,81 @@ Start-up bound tripped on offset
    offset trips (about 15 times the input offset with the switches on). The bound is
    100 mV; a latch sits near a rail.
 
+Loop gain set by a resistor
+   The 20 kohm resistors that sensed the first stage's common mode also loaded it: 20.8
+   dB of DC loop gain with the switches on, a dominant pole near 0.4 MHz, and a loop gain
+   at 2 MHz (t2m) of 2.54 at ss. The resistors are gone; the second-stage replica is two
+   halves with their gates on the two first-stage outputs, so the signal cancels in it.
+   DC loop gain 37.5 dB at ss, dominant pole near 80 kHz, t2m 3.31 (tia --corner ss).
+
+I/Q gain spread from the second stage
+   With the bias already shared, the OTA gain at 2 MHz still differed between the two
+   TIAs by 0.36 dB sigma (0.71 degree in transimpedance): Miller compensation into the
+   first-stage outputs left the gain depending on the second stage, whose current varied
+   13% over samples because the common-mode diodes carried a small difference of two
+   mirrored currents. The compensation now returns to the cascode sources, so the OTA
+   integrates as gm1/(2 pi f Cc), and the diodes carry about a third of the pair's
+   current: 0.30% and 0.153 degree sigma in transimpedance (tia --corner ss, 16 samples).
+
+Common-mode loop at 42 to 46 degrees with Cc at the cascode sources
+   The compensation capacitors couple the output common mode into the first stage, and
+   the L 0.5 loads on vbq lagged the replica. Those loads are L 0.35 and the CMFB mirror
+   is 11x.
+
+Tracking share above one at ff
+   With L 0.25 loads on vbq, drain-induced barrier lowering took the replica's tracking
+   share to 1.05 at ff, and at 0.76 at ss three of 16 samples failed start-up. L 0.35
+   with a 4.75x ratio gives 0.80, 0.86 and 0.93 at ss, tt and ff.
+
+Second-stage current moved by the input common mode at ss
+   The tail sits 0.055 V above its saturation voltage at ss, so 30 mV more input common
+   mode cut the second stage's current by 12%. More current in the common-mode diodes
+   brings it to 6%.
+
+Cascode headroom at ff
+   After the first-stage level rose, the cascodes sat 0.02 V above saturation at ff. W
+   300 became W 200: 0.04 V.
+
+Zero resistor of 1 kohm
+   A second unity crossing near 42 MHz at ss with 41 degrees of margin. The resistor is
+   0.74 kohm.
+
+Margin printed for a loop without a crossing
+   A loop whose gain never crossed unity printed 180 degrees, so a wrong loop break
+   would pass. The bench prints each loop's crossing frequency and a margin of 0 where
+   there is none (with the breaks removed on purpose: 0 and 0, twelve loops without a
+   crossing).
+
+Common-mode loops judged
+   The common-mode row is judged on the loop at the OTA output with RF, CF and the
+   output sense broken together, and on the CMFB loop alone. The loop through RF and CF
+   alone peaks within 0.7 dB of unity at ff without crossing it; it is printed and not
+   judged.
+
+Common-mode reference at the supply and temperature crossings (open)
+   The reference is 0.058 VDD plus 0.34 of a diode voltage, which cancels along the
+   corners only: 0.277 V at ff, 1.3 V, 70 C and 0.326 V at ss, 1.65 V, 0 C. Over 16
+   samples the output common mode misses 0.30 +/- 0.03 V in 6 samples at ff, 1.3 V, 70 C
+   (worst 37.8 mV) and in 3 at ss, 1.65 V, 0 C (worst 32.9 mV) (tia at those crossings,
+   16 samples). The first-cut circuit was 29 and 21 mV off there without mismatch. The
+   switches keep their drive (the level is low where VDD is low), yet the band is
+   missed; the reference needs a term that tracks temperature apart from the supply.
+   Listed in ``signoff/pending``.
+
 Whole receiver
 --------------
 
-Image rejection under mismatch at ss (open)
-   In the 16-sample mismatch run at ss (``signoff run signoff/cuniq.toml``) five samples
-   fall under 30 dB, the worst at 27.4 dB, against 44.0 dB without mismatch. The I/Q
-   phase error has a sigma of 2.1 degrees and the gain error 3.8%. The LO pulse widths
-   (duty sigma 0.4% of the period) explain part of it: in sample 11 the shortest phase-2
-   pulse goes with the largest gain error, but sample 12 does not fit that reading, and
-   the errors have not been split between the LO chain, the switches and the TIAs. At
-   1.3 V and 0 C the supply is close to Vtn plus the magnitude of Vtp, so the small
-   devices of the divider and phase generator are the likely main source. Re-timing every pulse edge with
-   the 2fs clock (LO1 = CKP.QB and so on, where the divider output only enables the
-   pulse) or a larger LO chain within the power limit are the candidates; the row stands
-   in ``signoff/pending`` meanwhile.
+Image rejection read from windows that had not settled
+   The first landing put image rejection at 27.4 dB in the worst of 16 samples at ss and
+   named LO pulse-width mismatch as the cause. The cause was the bench: after 0.4 us of
+   settling the I and Q outputs of some samples at ss still drifted by up to 26% of the
+   tone across the 0.5 us window, and a ramp over one IF period lands in the IF bin. The
+   post script now fits DC and a straight drift together with the tones and refuses a
+   window whose drift exceeds 1% of the tone; rx, image and match settle for 0.9 us.
+   With the first-cut circuit and the same seeds, 0.9 us of settling gave 34.6 dB in the
+   worst sample (samples 4 and 8), gain-error sigma 1.9% and phase-error sigma 1.0
+   degree, and a drift under 0.06% of the tone in every sample (rx --corner ss
+   --samples 16 on the first-cut circuit with the new post script, a scratch copy).
 
 Benches and measurement
 -----------------------
@@ -171,10 +231,72 @@ Window length rounded
    failed the whole-period check. The match bench passes the number of periods and the
    script computes the window.
 
+Time points merged in the waveform file
+   With 1.4 us runs, ``wrdata`` at seven digits wrote two time points 0.5 ps apart as the
+   same time, and the reader refused the file (rx at tt, 0 C, 1.65 V). The decks now write
+   twelve digits.
+
+Image figures that the simulator cannot resolve
+   Without mismatch at tt the image sits about 61 dB below the wanted tone, and the direct
+   and one-tone figures read 61.2 and 63.7 dB (image at tt, a scratch run): a difference
+   of one part in ten thousand of the wanted tone, the order of the transient's tolerance.
+   The row that compares them runs on two mismatch samples at tt, where the image sits
+   35 to 50 dB down.
+
+Clock power read as the sources' net energy
+   The first clock-power figure took the mean of the source voltage times its current:
+   0.011 mW at tt, because the pins push charge back while the source is still high. The
+   figure is now the charge drawn while high, times VDD (what a driver spends if none of
+   the returned charge comes back to its rail), and the net energy is printed beside it.
+
 ``.meas`` results in a control block
    Results of ``.meas`` lines in the netlist part are not vectors inside ``.control``,
    which voided a run that used them there. Benches that need them use ``meas`` inside
    the control block.
+
+Layout of the quad
+------------------
+
+Tap contacts overlapped at the ring corners
+   Where the substrate ring's sides crossed the horizontal tap strips, contacts of both
+   overlapped (KLayout licon.1, .2, .3; Magic licon.1, .2). The sides are drawn as
+   segments between the strips.
+
+li1 notches at the ring joints
+   li.3 and li.c2 flagged notches where li1 of the ring met the strips. li1 now covers the
+   whole tap.
+
+Gate-bar contact not enclosed by poly
+   At the last finger of each final inverter the gate-bar contact sat at the poly's end
+   (Magic licon.1, licon.8). The bar now runs 0.08 um past the contact.
+
+Inverter output hop past the bus end
+   The output hop of the final inverters was drawn on the wrong side of the met2 bus end
+   (via2.4_a, m3.4_a, met3.2); the sign of the offset was wrong.
+
+Mesh over the capacitors
+   A met4 mesh over the MIM array, tried to cut the extracted coupling between the met4
+   sheet and the bottom plates (Magic counts it though the top plate screens it), gave
+   met4.5a errors and only 1.60 against 1.83 pF. The sheet stays solid; the extracted
+   path capacitors read about 4.6% high for it.
+
+Second via per strip too near the metal end
+   A second via1 per source and drain strip violated via.5a; the strip's met1 now runs
+   the whole finger height.
+
+LO routes of unequal length
+   The first four LO routes differed by 1 um (80.31 against 81.31 um). Lines now start at
+   the outer riser, hops end at the inner one, and the risers share one length: each
+   route is 88.31 um.
+
+Switch resistance with the wiring's resistance (open)
+   Sign-off extracts capacitance only, and there Ron at ss is 17.65 ohm against the
+   20 ohm budget. A resistance extraction of the same layout (``parasitics = "rc"``, a
+   scratch configuration, not a sign-off check) reads 23.2 ohm; two vias per strip gave
+   22.9 and 2 um risers 22.6 ohm. About 2.1 ohm a side lies between the port and the
+   fingers, 0.6 ohm of it in the diffusion contacts. Wider switches (about 128 um, a
+   schematic change) or heavier risers, trunk and RF bars are the way under 20 ohm with
+   the wiring counted; not done yet.
 
 Sign-off and CI
 ---------------
@@ -184,6 +306,8 @@ Lock check failed beside the locked limits
    lock check has no folder to compare and stands not applicable. Run beside the folder
    of locked limits, the check compares every file there, and that folder holds a short
    note named ``README.md`` besides the limits file; the project's README.md described
-   CUNIQ, so the lock failed and CI with it. The project now keeps README.md as the
-   unchanged copy of that note and its own README in ``README.rst``, and the clean-clone
-   check is run from a clone placed beside the locked folder, as CI places it.
+   CUNIQ, so the lock failed and CI with it. For one landing the project kept README.md
+   as the unchanged copy of that note and its own README in ``README.rst``. The locked
+   folder now holds only the limits file, so README.md is the project's README again.
+   The clean-clone check is run from a clone placed beside the locked folder, as CI
+   places it.

@@ -4,10 +4,11 @@ import math
 import os
 import sys
 
-from .wave import WaveformError, db20, read, read_params, tone
+from .rx import DRIFT_LIMIT
+from .wave import WaveformError, db20, fit, read, read_params, tone
 
-PARAMS = ["f1", "f2", "arf", "tsettle", "ncyc"]
-COLUMNS = ["v(rfp)", "v(rfn)", "v(srcp)", "v(srcn)"]
+PARAMS = ["fs", "f1", "f2", "arf", "tsettle", "ncyc"]
+COLUMNS = ["v(rfp)", "v(rfn)", "v(srcp)", "v(srcn)", "v(oip)", "v(oin)", "v(oqp)", "v(oqn)"]
 
 REFERENCE_OHM = 100.0
 LEG_OHM = 50.0
@@ -38,10 +39,25 @@ def port_impedance(wave, frequency, amplitude, start, stop):
     return voltage / current
 
 
+def drift(wave, params, start, stop):
+    """Largest drift of the I and Q outputs across the window, as a share of the tone that
+    the second RF tone puts at its IF; the first sits at fs and gives DC."""
+    intermediate = abs(params["f2"] - params["fs"])
+    worst = 0.0
+    for plus, minus in (("v(oip)", "v(oin)"), ("v(oqp)", "v(oqn)")):
+        _, slope, (phasor,) = fit(wave["time"], wave[plus] - wave[minus], [intermediate], start, stop)
+        if phasor == 0:
+            raise WaveformError("an output carries no tone at the IF")
+        worst = max(worst, abs(slope) * (stop - start) / abs(phasor))
+    return worst
+
+
 def figures(wave, params):
     start = params["tsettle"]
     stop = start + params["ncyc"] / params["f1"]
-    out = {}
+    out = {"drift_pct": 100 * drift(wave, params, start, stop)}
+    if out["drift_pct"] > 100 * DRIFT_LIMIT:
+        raise WaveformError(f"outputs drift by {out['drift_pct']:.2f}% of the tone across the window: not settled")
     worst = -math.inf
     for frequency in (params["f1"], params["f2"]):
         impedance = port_impedance(wave, frequency, params["arf"], start, stop)

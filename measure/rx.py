@@ -1,4 +1,9 @@
-"""Figures of the rx bench: function, gain, image rejection, fs leakage, blocker and power."""
+"""Figures of the rx bench: function, gain, image rejection, fs leakage, blocker and power.
+
+The baseband outputs are fitted with DC, a straight drift and the tones together. A window
+whose outputs still drift by more than DRIFT_LIMIT of the wanted tone gives no figure:
+a ramp across the window would land in the IF bin and read as an I/Q error.
+"""
 
 import math
 import os
@@ -7,19 +12,70 @@ import sys
 import numpy as np
 
 from . import iq, lo
-from .wave import WaveformError, db20, mean, read, read_params, tone
+from .wave import WaveformError, db20, fit, mean, read, read_params
 
-PARAMS = ["vdd", "fs", "fw", "fb", "arf_w", "arf_b", "tsettle", "twin", "von"]
+PARAMS = ["vdd", "fs", "fw", "fi", "fb", "arf_w", "arf_i", "arf_b", "tsettle", "twin", "von"]
 PORT = ["v(rfp)", "v(rfn)"]
 OUTPUTS = ["v(oip)", "v(oin)", "v(oqp)", "v(oqn)"]
 INPUTS = ["v(xdut.bip)", "v(xdut.bin)", "v(xdut.bqp)", "v(xdut.bqn)"]
 GATES = [f"v(xdut.xq.lo{k})" for k in range(1, 5)]
 SUPPLY = ["i(vvdd)", "i(vibias)"]
+CLOCK = ["v(ckp_s)", "v(ckn_s)", "i(vckp)", "i(vckn)"]
+COLUMNS = PORT + OUTPUTS + INPUTS + GATES + SUPPLY + CLOCK
 
 SOURCE_OHM = 100.0
 DUTY_RANGE = (0.20, 0.30)
 LAG_RANGE = (80.0, 100.0)
 RAIL_MARGIN = 0.1
+DRIFT_LIMIT = 0.01
+# The leakage row counts the differential part at the port. The common mode at fs reaches
+# the antenna only through the balun's imbalance; BALUN_CMRR_DB is the rejection that the
+# datasheet states for it, and leak_balun_dbm adds that share in phase, as a worst case.
+BALUN_CMRR_DB = 20.0
+
+
+def baseband(wave, params, start, stop):
+    """Fitted IF phasors of the differential I and Q outputs, and their drift.
+
+    Returns {'i': {freq: A}, 'q': {...}, 'drift': {'i': share, 'q': share}}, the drift being
+    the change of the fitted straight line across the window as a share of the channel's
+    largest tone at the IF.
+    """
+    time = wave["time"]
+    intermediates = if_tones(params)
+    result = {"drift": {}}
+    for name, plus, minus in (("i", "v(oip)", "v(oin)"), ("q", "v(oqp)", "v(oqn)")):
+        _, slope, tones = fit(time, wave[plus] - wave[minus], intermediates, start, stop)
+        result[name] = dict(zip(intermediates, tones))
+        signal = abs(tones[0])
+        if signal == 0:
+            raise WaveformError(f"the {name} output carries no tone at the IF")
+        result["drift"][name] = abs(slope) * (stop - start) / signal
+    return result
+
+
+def if_tones(params):
+    """Baseband frequencies in the run: the IF first (wanted and image share it), then the blocker's."""
+    intermediate = params["fw"] - params["fs"]
+    if abs((params["fs"] - params["fi"]) - intermediate) > 1e-6 * intermediate:
+        raise WaveformError("the image tone does not sit at fs less the IF")
+    tones = [intermediate]
+    if params["arf_b"] > 0:
+        tones.append(params["fb"] - params["fs"])
+    return tones
+
+
+def sequences(i_tone, q_tone):
+    """Wanted and image parts of the I/Q pair at the IF: Q lags I on the wanted tone."""
+    return (i_tone + 1j * q_tone) / 2, (i_tone - 1j * q_tone) / 2
+
+
+def check_drift(drift):
+    worst = max(drift.values())
+    if worst > DRIFT_LIMIT:
+        raise WaveformError(
+            f"outputs drift by {100 * worst:.2f}% of the tone across the window "
+            f"(limit {100 * DRIFT_LIMIT:.0f}%): not settled")
 
 
 def figures(wave, params):
@@ -45,43 +101,72 @@ def figures(wave, params):
     out["overlap_ps"] = max(overlaps) * 1e12
     phases = np.array([wave[gate] for gate in GATES])
     out["gap_pct"] = 100.0 * lo.largest_gap(time, phases, vdd / 2, start, stop) / period
+    width_err, centre_err = lo.iq_timing_errors(time, [wave[gate] for gate in GATES], params["von"],
+                                                start, stop, period)
+    out["lo_width_err_pct"] = width_err
+    out["lo_centre_err_deg"] = centre_err
 
-    # baseband tones
-    i_diff = wave["v(oip)"] - wave["v(oin)"]
-    q_diff = wave["v(oqp)"] - wave["v(oqn)"]
+    # baseband tones, settled windows only
+    band = baseband(wave, params, start, stop)
+    out["drift_i_pct"] = 100 * band["drift"]["i"]
+    out["drift_q_pct"] = 100 * band["drift"]["q"]
+    check_drift(band["drift"])
     intermediate = params["fw"] - params["fs"]
-    blocker_intermediate = params["fb"] - params["fs"]
-    i_tone = tone(time, i_diff, intermediate, start, stop)
-    q_tone = tone(time, q_diff, intermediate, start, stop)
-    i_blocker = tone(time, i_diff, blocker_intermediate, start, stop)
+    i_tone = band["i"][intermediate]
+    q_tone = band["q"][intermediate]
+    if params["arf_w"] <= 0:
+        raise WaveformError("the rx run needs the wanted tone")
     available = params["arf_w"] / 2
     out["cg_db"] = db20(abs(i_tone) / available)
     out["cg_q_db"] = db20(abs(q_tone) / available)
-    out["blocker_db"] = out["cg_db"] - db20(abs(i_blocker) / (params["arf_b"] / 2))
+    if params["arf_b"] > 0:
+        i_blocker = band["i"][params["fb"] - params["fs"]]
+        out["blocker_db"] = out["cg_db"] - db20(abs(i_blocker) / (params["arf_b"] / 2))
     out["irr_db"] = iq.irr_db(i_tone, q_tone)
     out["q_lag_deg"] = iq.q_lag_deg(i_tone, q_tone)
     out["gain_err_pct"] = iq.gain_error_pct(i_tone, q_tone)
     out["phase_err_deg"] = iq.phase_error_deg(i_tone, q_tone)
 
-    # fs at the port, into the source
-    port = wave["v(rfp)"] - wave["v(rfn)"]
-    leak = abs(tone(time, port, params["fs"], start, stop))
-    out["leak_dbm"] = 10.0 * math.log10(leak ** 2 / (2 * SOURCE_OHM) / 1e-3)
+    # fs at the port, into the source, and the port's common mode at fs and 2fs
+    port_tones = [params["fs"], params["fw"]] + ([params["fb"]] if params["arf_b"] > 0 else [])
+    _, _, port = fit(time, wave["v(rfp)"] - wave["v(rfn)"], port_tones, start, stop)
+    out["leak_dbm"] = 10.0 * math.log10(abs(port[0]) ** 2 / (2 * SOURCE_OHM) / 1e-3)
+    common_wave = (wave["v(rfp)"] + wave["v(rfn)"]) / 2
+    _, _, common = fit(time, common_wave, [params["fs"], 2 * params["fs"], 4 * params["fs"]], start, stop)
+    out["rf_cm_fs_mv"] = 1e3 * abs(common[0])
+    out["rf_cm_2fs_mv"] = 1e3 * abs(common[1])
+    out["rf_cm_4fs_mv"] = 1e3 * abs(common[2])
+    inside = (time >= start) & (time <= stop)
+    out["rf_cm_pp_mv"] = 1e3 * float(np.ptp(common_wave[inside]))
+    through_balun = abs(port[0]) + abs(common[0]) * 10 ** (-BALUN_CMRR_DB / 20)
+    out["leak_balun_dbm"] = 10.0 * math.log10(through_balun ** 2 / (2 * SOURCE_OHM) / 1e-3)
 
     # levels
+    i_diff = wave["v(oip)"] - wave["v(oin)"]
+    q_diff = wave["v(oqp)"] - wave["v(oqn)"]
     out["dc_i_mv"] = 1e3 * mean(time, i_diff, start, stop)
     out["dc_q_mv"] = 1e3 * mean(time, q_diff, start, stop)
     out["cm_out_i"] = mean(time, (wave["v(oip)"] + wave["v(oin)"]) / 2, start, stop)
     out["cm_out_q"] = mean(time, (wave["v(oqp)"] + wave["v(oqn)"]) / 2, start, stop)
     out["cm_in_i"] = mean(time, (wave["v(xdut.bip)"] + wave["v(xdut.bin)"]) / 2, start, stop)
     out["cm_in_q"] = mean(time, (wave["v(xdut.bqp)"] + wave["v(xdut.bqn)"]) / 2, start, stop)
-    inside = (time >= start) & (time <= stop)
     out["out_min"] = min(float(np.min(wave[name][inside])) for name in OUTPUTS)
     out["out_max"] = max(float(np.max(wave[name][inside])) for name in OUTPUTS)
 
-    # power: VDD and the IBIAS feed
+    # power: VDD and the IBIAS feed. The clock apart: the charge that the two bench clock
+    # sources deliver while they are high, times VDD. That is what a driver of the CKP and
+    # CKN pins takes from its rail when none of the current that the pins push back while
+    # high returns to it; the net energy of the sources is printed too.
     current = -sum(mean(time, wave[name], start, stop) for name in SUPPLY)
     out["power_mw"] = 1e3 * vdd * current
+    clock = 0.0
+    clock_net = 0.0
+    for source, branch in (("v(ckp_s)", "i(vckp)"), ("v(ckn_s)", "i(vckn)")):
+        high = wave[source] > vdd / 2
+        clock += vdd * mean(time, np.where(high, np.maximum(-wave[branch], 0.0), 0.0), start, stop)
+        clock_net -= mean(time, wave[source] * wave[branch], start, stop)
+    out["clock_net_mw"] = 1e3 * clock_net
+    out["clock_mw"] = 1e3 * clock
 
     works = (
         toggled
@@ -102,7 +187,7 @@ def main():
         return 2
     try:
         params = read_params(os.path.join(folder, "rx_params.txt"), PARAMS)
-        wave = read(os.path.join(folder, "rx.dat"), PORT + OUTPUTS + INPUTS + GATES + SUPPLY)
+        wave = read(os.path.join(folder, "rx.dat"), COLUMNS)
         result = figures(wave, params)
     except (WaveformError, ValueError) as error:
         print(f"rx: {error}", file=sys.stderr)

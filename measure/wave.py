@@ -108,6 +108,45 @@ def tone(time, values, frequency, start, stop):
     return 2.0 / (stop - start) * np.trapezoid(clipped * phasor, clipped_time)
 
 
+def fit(time, values, frequencies, start, stop):
+    """Least-squares fit of DC, a straight drift and the given tones over the window.
+
+    values ~ dc + slope (t - t_mid) + sum Re(A_k exp(j 2 pi f_k t)). Each tone must have
+    whole periods in the window. A drift that the fit did not carry would leak into the
+    lowest tone's bin, so it is fitted together with the tones. The squares are weighted by
+    the trapezoid rule over the simulator's own, uneven points.
+    Returns (dc, slope in units per second, list of complex A_k).
+    """
+    for frequency in frequencies:
+        cycles = frequency * (stop - start)
+        if frequency <= 0 or abs(cycles - round(cycles)) > 1e-6 * max(cycles, 1) or round(cycles) < 1:
+            raise WaveformError(
+                f"{frequency:.6g} Hz has {cycles:.6g} periods in the window, not a whole number")
+    if len(set(round(f * (stop - start)) for f in frequencies)) != len(frequencies):
+        raise WaveformError("two tones share one bin")
+    clipped_time, clipped = window(time, values, start, stop)
+    most = max([round(f * (stop - start)) for f in frequencies] + [1])
+    if len(clipped_time) < 8 * most:
+        raise WaveformError(f"{len(clipped_time)} points for {most} periods in the window")
+    span = stop - start
+    middle = (start + stop) / 2
+    weight = np.zeros_like(clipped_time)
+    steps = np.diff(clipped_time)
+    weight[:-1] += steps / 2
+    weight[1:] += steps / 2
+    columns = [np.ones_like(clipped_time), (clipped_time - middle) / span]
+    for frequency in frequencies:
+        angle = 2 * math.pi * frequency * clipped_time
+        columns += [np.cos(angle), np.sin(angle)]
+    basis = np.stack(columns, axis=1)
+    root = np.sqrt(weight)
+    solution, _, rank, _ = np.linalg.lstsq(basis * root[:, None], clipped * root, rcond=None)
+    if rank < basis.shape[1]:
+        raise WaveformError("the fit is singular")
+    tones = [complex(solution[2 + 2 * k], -solution[3 + 2 * k]) for k in range(len(frequencies))]
+    return float(solution[0]), float(solution[1]) / span, tones
+
+
 def mean(time, values, start, stop):
     """Time average over the window."""
     clipped_time, clipped = window(time, values, start, stop)

@@ -1,2 +1,3 @@
-* bias current of one TIA, sunk at its IBIAS pin; the top level feeds twice this
-.param ibias_tia = 20u
+* reference current into the IBIAS pin of the receiver, which feeds the one
+* bias branch of both TIAs
+.param ibias_ref = 20u

@@ -1,21 +1,25 @@
 * CUNIQ top level: LO chain, balanced quad and two baseband TIAs
-.subckt cuniq CKP CKN RFP RFN OIP OIN OQP OQN IBIAS VDD VSS
+.subckt cuniq CKP CKN RST RFP RFN OIP OIN OQP OQN IBIAS VDD VSS
 
 * LO chain
-xdiv CKP CKN i ib q qb VDD VSS div2
-xpg i ib q qb lob1 lob2 lob3 lob4 VDD VSS phasegen
+xdiv CKP CKN RST i ib q qb VDD VSS div2
+xpg CKP CKN i ib q qb lob1 lob2 lob3 lob4 VDD VSS phasegen
 
 * balanced switch quad
 xq RFP RFN bip bin bqp bqn lob1 lob2 lob3 lob4 VDD VSS quad
 
-* baseband; both mirrors share IBIAS, so the pin takes twice one TIA's current
-xti bip bin OIP OIN IBIAS VDD VSS tia
-xtq bqp bqn OQP OQN IBIAS VDD VSS tia
+* baseband: one bias branch on the IBIAS pin makes the VBP line that both TIAs take,
+* so I and Q differ only by their own mirrors
+xtb IBIAS vbp VDD VSS tiabias
+xti bip bin OIP OIN vbp VDD VSS tia
+xtq bqp bqn OQP OQN vbp VDD VSS tia
 
-* wire load estimates, to be replaced by extraction once the quad is drawn
-* clock inputs: about 150 um of met2 each
-cw_ckp CKP VSS 20f
-cw_ckn CKN VSS 20f
+* wire load estimates outside the drawn quad; the quad's own wiring is extracted
+* clock inputs to the divider and the phase generator: about 250 um of met2 each
+cw_ckp CKP VSS 30f
+cw_ckn CKN VSS 30f
+* reset input: about 150 um of met1
+cw_rst RST VSS 15f
 * divider outputs to phasegen: about 60 um each
 cw_i i VSS 8f
 cw_ib ib VSS 8f
@@ -26,14 +30,16 @@ cw_lob1 lob1 VSS 20f
 cw_lob2 lob2 VSS 20f
 cw_lob3 lob3 VSS 20f
 cw_lob4 lob4 VSS 20f
-* RF pins across the eight switches: about 300 um of met3 each
-cw_rfp RFP VSS 50f
-cw_rfn RFN VSS 50f
-* quad to TIA inputs: about 250 um of met2 each
+* RF pins to the quad's RF bars: about 100 um of met3 each
+cw_rfp RFP VSS 15f
+cw_rfn RFN VSS 15f
+* quad's baseband trunk to the TIA inputs: about 250 um of met2 each
 cw_bip bip VSS 35f
 cw_bin bin VSS 35f
 cw_bqp bqp VSS 35f
 cw_bqn bqn VSS 35f
+* bias line to the two TIAs: about 300 um of met1
+cw_vbp vbp VSS 20f
 * TIA outputs to the pins
 cw_oip OIP VSS 15f
 cw_oin OIN VSS 15f

@@ -1,39 +1,41 @@
-* Four 25% phases from I and Q, inverted, with tapered drivers
-.subckt phasegen I IB Q QB LOB1 LOB2 LOB3 LOB4 VDD VSS
+* Four 25% phases timed by the 2fs clock, inverted, with tapered drivers
+.subckt phasegen CKP CKN I IB Q QB LOB1 LOB2 LOB3 LOB4 VDD VSS
 
-* LO1 = I.QB, LO2 = I.Q, LO3 = IB.Q, LO4 = IB.QB as NOR2 of the complements.
-* Every divider output drives one A and one B input.
-x1 IB Q LOB1 VDD VSS phasegen_slice
-x2 QB IB LOB2 VDD VSS phasegen_slice
-x3 I QB LOB3 VDD VSS phasegen_slice
-x4 Q I LOB4 VDD VSS phasegen_slice
+* LO1 = CKP.QB, LO2 = CKN.I, LO3 = CKP.Q, LO4 = CKN.IB, each a NAND2 of the clock and
+* a divider output. Each clock half period is one pulse and the divider only picks its
+* phase, so both edges of a pulse pass one clock input, one gate and two inverters.
+* Width sigma 2.0 to 4.4 ps at ss over 16 samples (signoff sim lo --corner ss --samples 16).
+* A divider output moves one latch delay after the clock edge that ends its pulse and
+* must settle before the edge that starts the next pulse it enables, so any latch delay
+* between 0 and 622 ps works.
+x1 CKP QB LOB1 VDD VSS phasegen_slice
+x2 CKN I LOB2 VDD VSS phasegen_slice
+x3 CKP Q LOB3 VDD VSS phasegen_slice
+x4 CKN IB LOB4 VDD VSS phasegen_slice
 
 .ends phasegen
 
-* one phase: NOR2, then three inverters
-* A falling starts the phase and B rising ends it.
+* one phase: NAND2, then two inverters
+* A rising starts the phase and A falling ends it. B holds still around both edges.
 .subckt phasegen_slice A B LOB VDD VSS
 
-* nor2, A on the P next to the output
-* We use a NOR, not a NAND: the phase then starts on a divider fall and a P-stack rise,
-* and ends on a divider rise (the P-stack) and an N fall. Both edges carry one P stack,
-* so the slow P at ss, 1.3 V, 0 C moves them together.
-* P 3.5u: a phase starts 23 to 32 ps after the previous one ends at 0.6 V (lo, tt ss ff)
-xpb s1 B VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58
-xpa n1 A s1 VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58
-* N 2u: ends the phase promptly; with 1.5u adjacent phases overlap at ss
-xna n1 A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* nand2, clock on the N next to the output, so that the inner node already sits at VSS
+* when the clock edge arrives
+* N 8u clock, 10u enable: start the phase
+xna n1 A s1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xnb s1 B VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* P 12u clock: ends the phase; a weaker P widens it at ss and ff alike
+xpa n1 A VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+* P 2u enable: only holds n1 high while the clock is high in the other half period
+xpb n1 B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* taper, fan-out 2.5 to 4 a stage
-* 4u/2u: light load on the NOR
-xp1 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn1 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 10u/5u
-xp2 n3 n2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xn2 n3 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 24u/12u: the quad's final inverter and 20 fF of wire, edges under 150 ps (lo --corner tt)
-xp3 LOB n3 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xn3 LOB n3 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* taper
+* 12u/8u: the strong N narrows the pulse against the NAND's widening; gap 1.2 to 3.6%
+*   and no overlap at 0.78 V over 16 samples at tt, ss and ff (signoff sim lo)
+xp1 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xn1 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 36u/18u: the quad's final inverter (128 um of gate) and 20 fF of wire
+xp2 LOB n2 VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=8 ad=5.22 as=6.53 pd=38.32 ps=47.9
+xn2 LOB n2 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.92 pd=19.16 ps=28.74
 
 .ends phasegen_slice

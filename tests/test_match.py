@@ -6,7 +6,7 @@ import pytest
 from measure import match
 from measure.wave import WaveformError
 
-PARAMS = {"f1": 402e6, "f2": 405e6, "arf": 20e-3, "tsettle": 0.0, "ncyc": 134}
+PARAMS = {"fs": 402e6, "f1": 402e6, "f2": 405e6, "arf": 20e-3, "tsettle": 0.0, "ncyc": 134}
 
 
 def port_wave(load_1, load_2, points=400001):
@@ -21,6 +21,11 @@ def port_wave(load_1, load_2, points=400001):
         wave["v(srcn)"] = wave["v(srcn)"] - np.real(p["arf"] / 2 * phasor)
         wave["v(rfp)"] = wave["v(rfp)"] + np.real(port / 2 * phasor)
         wave["v(rfn)"] = wave["v(rfn)"] - np.real(port / 2 * phasor)
+    # outputs: 405 MHz lands at 3 MHz, I and Q in quadrature; 402 MHz gives DC
+    carrier = np.exp(2j * math.pi * (p["f2"] - p["fs"]) * time)
+    for name, phasor in (("i", 0.1), ("q", -0.1j)):
+        wave[f"v(o{name}p)"] = 0.3 + 0.02 + np.real(phasor * carrier) / 2
+        wave[f"v(o{name}n)"] = 0.3 - np.real(phasor * carrier) / 2
     return wave
 
 
@@ -48,6 +53,14 @@ def test_reactance_sign():
 def test_wrong_source_level_fails():
     with pytest.raises(WaveformError):
         match.figures(port_wave(50.0, 50.0), dict(PARAMS, arf=40e-3))
+
+
+def test_unsettled_outputs_fail():
+    wave = port_wave(50.0, 50.0)
+    wave["v(oqn)"] = wave["v(oqn)"] + 0.003 * np.exp(-wave["time"] / 0.2e-6)
+    with pytest.raises(WaveformError, match="settled"):
+        match.figures(wave, PARAMS)
+    assert match.figures(port_wave(50.0, 50.0), PARAMS)["drift_pct"] < 1e-3
 
 
 def test_truncated_wave_fails():

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure import iq, lo, rx
-from measure.wave import WaveformError, read, read_params, tone, window
+from measure.wave import WaveformError, fit, read, read_params, tone, window
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -153,6 +153,29 @@ def test_overlap_takes_the_longest_in_either_order():
     assert lo.longest_overlap(time, first, third, 0.6, 0, 10e-9) == 0.0
 
 
+def test_iq_timing_errors_from_widths_and_centres():
+    period = 1 / 402e6
+    time = np.linspace(0, 40 * period, 400001)
+    width = period / 4 - 40e-12
+    # Q's pulses 2% wider, and path 2 and 4 centres 5 ps late: both shifts are Q's
+    wide = width * 1.02
+    gates = [pulses(time, period, 0.0, width, 20e-12),
+             pulses(time, period, period / 4 + 5e-12 - (wide - width) / 2, wide, 20e-12),
+             pulses(time, period, period / 2, width, 20e-12),
+             pulses(time, period, 3 * period / 4 + 5e-12 - (wide - width) / 2, wide, 20e-12)]
+    width_err, centre_err = lo.iq_timing_errors(time, gates, 0.75, period, 39 * period, period)
+    # at half level each pulse is as wide as its flat top
+    expected = 100 * (wide - width) / ((wide + width) / 2)
+    assert width_err == pytest.approx(expected, rel=1e-3)
+    assert centre_err == pytest.approx(360 * 5e-12 / period, rel=1e-3)
+    # I late instead: the sign turns
+    swapped = [gates[1], gates[0], gates[3], gates[2]]
+    width_back, centre_back = lo.iq_timing_errors(time, swapped, 0.75, period, 39 * period, period)
+    assert width_back == pytest.approx(-expected, rel=1e-3)
+    # Q now leads I by a quarter period less 5 ps: half a period off the expected lag
+    assert centre_back == pytest.approx(180 - 360 * 5e-12 / period, abs=1e-3)
+
+
 def test_gap_takes_the_longest():
     time = np.linspace(0, 10e-9, 100001)
     phases = np.array([np.where((time > 1e-9) & (time < 3e-9), 1.5, 0.0),
@@ -163,8 +186,8 @@ def test_gap_takes_the_longest():
 
 # the whole rx figure set
 
-PARAMS = {"vdd": 1.5, "fs": 402e6, "fw": 404e6, "fb": 422e6, "arf_w": 2e-3, "arf_b": 2e-3,
-          "tsettle": 0.4e-6, "twin": 0.5e-6, "von": 0.6}
+PARAMS = {"vdd": 1.5, "fs": 402e6, "fw": 404e6, "fi": 400e6, "fb": 422e6, "arf_w": 2e-3, "arf_i": 0.0,
+          "arf_b": 2e-3, "tsettle": 0.4e-6, "twin": 0.5e-6, "von": 0.6}
 
 
 def synthetic_rx(gain=16.0, q_ratio=1.02, q_lag=88.0, blocker_gain=0.8, leak_v=1e-3):
@@ -189,6 +212,11 @@ def synthetic_rx(gain=16.0, q_ratio=1.02, q_lag=88.0, blocker_gain=0.8, leak_v=1
     wave["v(rfn)"] = 0.3 - port / 2
     wave["i(vvdd)"] = -2e-3 + 0 * time
     wave["i(vibias)"] = -40e-6 + 0 * time
+    clock = 0.75 + 0.75 * np.sign(np.sin(2 * math.pi * 2 * p["fs"] * time))
+    wave["v(ckp_s)"] = clock
+    wave["v(ckn_s)"] = 1.5 - clock
+    wave["i(vckp)"] = -1e-4 * clock / 1.5
+    wave["i(vckn)"] = -1e-4 * (1.5 - clock) / 1.5
     return wave
 
 
@@ -202,6 +230,10 @@ def test_rx_figures_with_known_answers():
     # 1 mV peak into 100 ohm is 5 nW, -53 dBm
     assert out["leak_dbm"] == pytest.approx(10 * math.log10(5e-9 / 1e-3), abs=0.01)
     assert out["power_mw"] == pytest.approx(1.5 * 2.04, abs=1e-6)
+    # 0.1 mA at 1.5 V into each pin for half the time
+    assert out["clock_mw"] == pytest.approx(0.15, rel=0.01)
+    assert out["clock_net_mw"] == pytest.approx(0.15, rel=0.01)
+    assert out["drift_i_pct"] < 1e-6 and out["drift_q_pct"] < 1e-6
     for k in range(1, 5):
         assert out[f"lo{k}_duty"] == pytest.approx(0.25 - 40e-12 * 402e6, abs=1e-4)
     assert out["overlap_ps"] == 0.0
@@ -254,3 +286,90 @@ def test_rx_script_prints_nothing_on_missing_or_garbled_files(tmp_path):
     (tmp_path / "rx.dat").write_text(" time v(rfp)\n 0 0.3\n 1e-9 garbled\n")
     result = run_rx(tmp_path)
     assert result.returncode != 0 and "=" not in result.stdout
+
+
+# settling: drift fitted with the tones
+
+def test_fit_separates_a_ramp_from_the_tone():
+    start, stop = 0.0, 0.5e-6
+    time = uneven_grid(start, stop, 40000)
+    ramp = 3.2e-3 * (time - start) / (stop - start)
+    values = 0.3 + ramp + 12.4e-3 * np.cos(2 * math.pi * 2e6 * time - 0.4)
+    dc, slope, (found,) = fit(time, values, [2e6], start, stop)
+    assert abs(found) == pytest.approx(12.4e-3, rel=1e-4)
+    assert np.angle(found) == pytest.approx(-0.4, abs=1e-4)
+    assert slope * (stop - start) == pytest.approx(3.2e-3, rel=1e-4)
+    assert dc == pytest.approx(0.3 + 1.6e-3, abs=1e-7)
+    # the plain projection takes the ramp into the IF bin
+    assert abs(abs(tone(time, values, 2e6, start, stop)) - 12.4e-3) > 1e-4
+
+
+def test_fit_needs_whole_periods_and_distinct_bins():
+    time = np.linspace(0, 0.5e-6, 20001)
+    with pytest.raises(WaveformError):
+        fit(time, np.sin(time), [3e6 + 1e5], 0, 0.5e-6)
+    with pytest.raises(WaveformError):
+        fit(time, np.sin(time), [2e6, 2e6], 0, 0.5e-6)
+
+
+def with_decay(wave, amplitude, tau, start):
+    decay = amplitude * np.exp(-(wave["time"] - start) / tau)
+    wave = dict(wave)
+    wave["v(oip)"] = wave["v(oip)"] + decay / 2
+    wave["v(oin)"] = wave["v(oin)"] - decay / 2
+    return wave
+
+
+def test_rx_refuses_a_window_that_still_drifts():
+    # 16 x 1 mV = 16 mV of tone; a 3 mV step decaying with 0.3 us is about 2.4 mV
+    # of drift across the window, 15% of the tone
+    wave = with_decay(synthetic_rx(), 3e-3, 0.3e-6, PARAMS["tsettle"])
+    with pytest.raises(WaveformError, match="drift"):
+        rx.figures(wave, PARAMS)
+
+
+def test_rx_accepts_a_settled_decay_and_keeps_the_gain():
+    # the same step decaying with 0.03 us has left the window
+    wave = with_decay(synthetic_rx(), 3e-3, 0.03e-6, PARAMS["tsettle"] - 0.3e-6)
+    out = rx.figures(wave, PARAMS)
+    assert out["drift_i_pct"] < 1.0
+    assert out["cg_db"] == pytest.approx(20 * math.log10(16), abs=0.01)
+
+
+def test_rx_drift_is_judged_on_q_too():
+    wave = synthetic_rx()
+    slope = 0.05 * 16e-3 * (wave["time"] - PARAMS["tsettle"]) / PARAMS["twin"]
+    wave["v(oqp)"] = wave["v(oqp)"] + slope
+    with pytest.raises(WaveformError, match="drift"):
+        rx.figures(wave, PARAMS)
+
+
+def test_rx_clock_power_counts_charge_drawn_while_high():
+    wave = synthetic_rx()
+    # the pin pushes as much charge back as it drew, while the source is still high:
+    # no net energy, yet a driver that keeps none of it back spends the charge drawn
+    high = wave["v(ckp_s)"] > 0.75
+    pushback = np.where(np.mod(wave["time"] * 8 * PARAMS["fs"], 2) < 1, -2e-4, 2e-4)
+    for branch in ("i(vckp)", "i(vckn)"):
+        wave[branch] = np.where(high if branch == "i(vckp)" else ~high, pushback, 0.0)
+    out = rx.figures(wave, PARAMS)
+    assert abs(out["clock_net_mw"]) < 0.005
+    # 0.2 mA for half of the high time, on each pin: 1.5 V x 0.2 mA x 1/4 x 2
+    assert out["clock_mw"] == pytest.approx(0.15, rel=0.03)
+
+
+def test_rx_common_mode_at_the_port():
+    wave = synthetic_rx()
+    common = 4e-3 * np.cos(2 * math.pi * PARAMS["fs"] * wave["time"]) \
+        + 0.1 * np.cos(2 * math.pi * 2 * PARAMS["fs"] * wave["time"]) \
+        + 0.03 * np.sin(2 * math.pi * 4 * PARAMS["fs"] * wave["time"])
+    wave["v(rfp)"] = wave["v(rfp)"] + common
+    wave["v(rfn)"] = wave["v(rfn)"] + common
+    out = rx.figures(wave, PARAMS)
+    assert out["rf_cm_fs_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert out["rf_cm_2fs_mv"] == pytest.approx(100.0, rel=1e-3)
+    assert out["rf_cm_4fs_mv"] == pytest.approx(30.0, rel=1e-3)
+    # 1 mV differential plus 4 mV common mode through 20 dB of balun rejection
+    assert out["leak_balun_dbm"] == pytest.approx(10 * math.log10(1.4e-3 ** 2 / 200 / 1e-3), abs=0.01)
+    # the common mode leaves the differential leakage alone
+    assert out["leak_dbm"] == pytest.approx(10 * math.log10(5e-9 / 1e-3), abs=0.01)

@@ -1,0 +1,56 @@
+CUNIQ image tone: the wanted tone alone, then the image tone alone, through the 100 ohm source
+.include $ROOT/benches/receiver.inc
+
+* The first run carries only the wanted tone (fs + 2 MHz), the second only the image
+* (fs - 2 MHz) at the same level. Both land at the 2 MHz IF: the wanted tone with Q
+* lagging I, the image with Q leading. The post script compares the direct ratio of
+* the two runs' wanted-sequence outputs with the one-tone figure of the first run.
+.param fs=402e6
+.param fw={fs+2e6} fi={fs-2e6}
+.param arf_level=2m on_w=1 on_i=0
+.param arf_w={arf_level*on_w} arf_i={arf_level*on_i}
+.param tsettle=0.9u twin=0.5u
+.param tedge_ck=60p
+.csparam fs={fs}
+.csparam fw={fw}
+.csparam fi={fi}
+.csparam arf_level={arf_level}
+.csparam tsettle={tsettle}
+.csparam twin={twin}
+
+* balun: antiphase halves of the 100 ohm source around a floating centre
+vrfpw rf_wp cm sin(0 {arf_w/2} {fw})
+vrfpi rf_p rf_wp sin(0 {arf_i/2} {fi})
+vrfnw rf_wn cm sin(0 {-arf_w/2} {fw})
+vrfni rf_n rf_wn sin(0 {-arf_i/2} {fi})
+rsp rf_p rfp 50
+rsn rf_n rfn 50
+rcm cm 0 1g
+
+.save v(oip) v(oin) v(oqp) v(oqn)
+.tran 20p {tsettle+twin+1n} {tsettle-1n} uic
+
+.control
+set num_threads=1
+option num_threads=1
+set wr_singlescale
+set wr_vecnames
+* 12 digits: at 1.4 us, 7 would merge time points 0.5 ps apart
+set numdgt=12
+run
+rusage totiter
+wrdata image_wanted.dat v(oip) v(oin) v(oqp) v(oqn)
+alterparam on_w=0
+alterparam on_i=1
+reset
+run
+rusage totiter
+wrdata image_image.dat v(oip) v(oin) v(oqp) v(oqn)
+echo "fs $&fs" > image_params.txt
+echo "fw $&fw" >> image_params.txt
+echo "fi $&fi" >> image_params.txt
+echo "arf $&arf_level" >> image_params.txt
+echo "tsettle $&tsettle" >> image_params.txt
+echo "twin $&twin" >> image_params.txt
+.endc
+.end

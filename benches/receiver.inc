@@ -1,0 +1,33 @@
+* Whole receiver as the rx, image and match benches drive it: supply ramp, the bench
+* clock at 2fs through 50 ohm, the divider reset, the bias current and the output loads.
+* The deck sets fs and tedge_ck and connects the RF port nodes rfp and rfn.
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/cuniq.spice
+
+* supply ramp
+vvdd vdd 0 pwl(0 0 2n 0 7n {vdd})
+
+* bench clock at 2fs, antiphase, 50 ohm each, running before the rail is up
+vckp ckp_s 0 pulse(0 {vdd} 0 {tedge_ck} {tedge_ck} {0.5/(2*fs)-tedge_ck} {1/(2*fs)})
+vckn ckn_s 0 pulse({vdd} 0 0 {tedge_ck} {tedge_ck} {0.5/(2*fs)-tedge_ck} {1/(2*fs)})
+rckp ckp_s ckp 50
+rckn ckn_s ckn 50
+
+* divider reset: high with the rail, released at trst with a 200 ps edge, 1 kohm source.
+* The release falls in the middle of a CKP-high half period, a quarter clock period after
+* a CKP rise (19.93 ns), where latch I already holds the reset state and latch Q is
+* opaque: its mid-point is 20.2 ns.
+.param trst=20.1n
+vrst rst_s 0 pwl(0 0 2n 0 7n {vdd} {trst} {vdd} {trst+200p} 0)
+rrst rst_s rst 1k
+
+* bias current, switched on with the rail, and the receiver
+vibias ibs 0 pwl(0 0 2n 0 7n {vdd})
+ibias ibs ibias {ibias_ref}
+xdut ckp ckn rst rfp rfn oip oin oqp oqn ibias vdd 0 cuniq
+
+* outputs: 2 pF each, the next stage's input
+cl_oip oip 0 2p
+cl_oin oin 0 2p
+cl_oqp oqp 0 2p
+cl_oqn oqn 0 2p
