@@ -26,8 +26,11 @@ First review
      - Path 2 on BQN and path 4 on BQP. One convention everywhere: Q lags I on the
        wanted tone.
      - rx at tt (``q_lag_deg``, ``function``); ``tests/test_measure.py`` checks a tone of
-       known sign and that swapping I and Q inverts the image rejection. The image tone
-       alone has not been run yet.
+       known sign and that swapping I and Q inverts the image rejection. The image bench
+       runs the image tone alone at tt on two mismatch samples (own row
+       ``image_direct``): the sign holds (the image comes out in the image sequence, 24.9
+       dB of gain there), but the direct ratio reads 4.7 and 10.1 dB above the one-tone
+       figure, a listed miss in ``signoff/pending`` (``doc/failures.rst``).
    * - 2
      - RF CF is the only designed pole and the path capacitors give a second one near
        50 MHz, so the blocker 20 MHz away is only 12 to 15 dB down.

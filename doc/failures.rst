@@ -49,6 +49,42 @@ Duty measured too coarsely
    Integrating a 0/1 indicator at a 2 ps step gave false duty differences of 0.1% between
    phases. The lo bench now interpolates crossings.
 
+Divider woke in either state
+   Under mismatch the keeper offset did not pick the divider's start state: at ss the I
+   output's phase sat near -10 degrees in 7 samples and near 171 in 9. The divider has a
+   reset input RST now, and the keeper offset is gone.
+
+Reset by plain pull-downs lost against the clocked latch
+   The ring inverts, so with the clock running one latch always fights any forced state:
+   QB - Q fell to 0.04 V at tt and to -0.14 VDD at ff. A shared header and footer now cut
+   each latch off its rails while RST is high, and small set devices only have to
+   overcome the keepers (``rst_hold_vdd`` 0.91 to 0.95, lo at tt, ss and ff).
+
+Slow reset inverter started the divider a period late
+   A 1u/0.5u inverter took about 500 ps to re-enable the footers at ss; with the release
+   on a CKN rise, latch Q stopped half-way at 0.6 V and the state read -1. The inverter
+   is 4u/2u and the benches release RST in the middle of a CKP-high half period.
+
+Pulse widths set by the small gates, not the divider
+   At ss the NOR gate and the first taper inverter gave 4 to 7 and 3 to 5 ps of the 9 to
+   12 ps width sigma; the divider's edges 2 to 4 ps. Larger gates alone reached 1.24% of
+   I/Q width-error sigma for 0.55 mW more, and retiming through the NOR narrowed the
+   pulses to 19% at ss. Each phase is now a NAND2 of the clock and a divider output, then
+   two inverters, so both edges of a pulse come from the clock: width sigma 2.0 to 4.4 ps
+   and I/Q width-error sigma 0.61% at ss over 16 samples, against 1.40% before (lo
+   --corner ss --samples 16). The LO takes 2.96 mW at tt on the lo bench (2.76 mW
+   before), about 0.5 mW over its budget; the receiver stays under 6 mW.
+
+Turn-on level below the switch threshold
+   The overlap was judged at a fixed 0.6 V, under the lvt switch threshold at ff, 70 C
+   (0.48 V with the source at 0 V, one-device op and dc sweep on the ff model) plus the
+   0.30 V common mode. The level is 0.78 V in the lo and rx benches.
+
+A late divider voided the lo run instead of failing it
+   With the planted divider fault the divider woke late at ss, a ``meas`` on the ninth
+   LO1 rise found nothing, and the whole run was voided. The lo bench counts LO1 rises
+   with vector arithmetic, so a broken divider gives a failing figure.
+
 TIA
 ---
 
@@ -217,6 +253,21 @@ Image rejection read from windows that had not settled
    worst sample (samples 4 and 8), gain-error sigma 1.9% and phase-error sigma 1.0
    degree, and a drift under 0.06% of the tone in every sample (rx --corner ss
    --samples 16 on the first-cut circuit with the new post script, a scratch copy).
+
+Direct image ratio disagrees with the one-tone figure (open)
+   The image bench runs the wanted tone alone and then the image tone alone at the same
+   level. In the ``.ci/run`` on commit e6bc553 the direct ratio of the two runs' wanted
+   sequences read 57.2 and 58.9 dB at tt samples 1 and 2, where the one-tone figure of
+   the first run read 52.5 and 48.8 dB: 4.7 and 10.1 dB apart, against the 1 dB that the
+   own row allows. A receiver that is a pair of unequal I and Q channels after an ideal
+   quadrature mixer gives equal figures (``tests/test_image.py`` checks that arithmetic),
+   so the leakage of this receiver is not that plain imbalance. The suspect is the
+   mixer's transparency: a mismatch of the I and Q baseband impedances is re-upconverted
+   to the RF port at the mirror frequency and downconverted again, adding to the image
+   sequence with a phase that differs between the two runs. It has not been tested; the
+   next step is to save the port voltage in both runs and compare its mirror-frequency
+   part. The image_rejection row holds the one-tone figure, the lower of the two, so it
+   errs on the safe side. Listed in ``signoff/pending``.
 
 Benches and measurement
 -----------------------

@@ -2,7 +2,7 @@
 
 Usage: python3 -m measure.iq_budget RUN_FOLDER [TIA_RUN_FOLDER] > doc/iq_budget.rst
 
-RUN_FOLDER holds the rx bench's sample folders (ss_sample_N/post.log), as
+RUN_FOLDER holds the rx bench's sample folders at ss (ss_sample_N/post.log), as
 `signoff sim signoff/cuniq.toml rx --corner ss --samples 16 --out DIR` writes them under
 DIR/spec/rx. For each sample the receiver's gain and phase errors are set against what
 the switch-gate pulses alone account for (their widths and centres at the turn-on
@@ -37,12 +37,13 @@ def read_log(path):
     return values
 
 
-def samples(folder, names, log="post.log"):
+def samples(folder, names, log="post.log", corner="ss"):
     """One dict a sample, in sample order; every sample must carry every name.
 
     A bench with a post script prints its figures in post.log, a plain deck in run.log.
+    Only the samples of the given corner count.
     """
-    paths = glob.glob(os.path.join(folder, "*_sample_*", log))
+    paths = glob.glob(os.path.join(folder, f"{corner}_sample_*", log))
     if not paths:
         raise WaveformError(f"{folder}: no sample logs")
     paths.sort(key=lambda path: int(re.search(r"_sample_(\d+)", path).group(1)))

@@ -42,6 +42,17 @@ def test_missing_figure_fails(tmp_path):
         iq_budget.table(str(tmp_path))
 
 
+def test_only_the_slow_corner_counts(tmp_path):
+    rows = [{"gain_err_pct": 0.1 * k, "phase_err_deg": 0.2 * (-1) ** k, "lo_width_err_pct": 0.05 * k * k,
+             "lo_centre_err_deg": 0.01 * k, "irr_db": 45.0 + k} for k in range(4)]
+    write_samples(tmp_path, rows)
+    other = tmp_path / "tt_sample_9"
+    other.mkdir()
+    (other / "post.log").write_text("".join(f"{name} = 10\n" for name in rows[0]))
+    text = iq_budget.table(str(tmp_path))
+    assert "From 4 samples" in text and "worst image rejection 45.0 dB" in text
+
+
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(WaveformError):
         iq_budget.table(str(tmp_path))
