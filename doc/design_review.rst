@@ -123,9 +123,10 @@ Second review
      - serious
      - The bias current is given per TIA in one parameter (``ibias_tia``); the receiver
        benches feed twice it at IBIAS and the tia bench exactly it.
-     - Held for the plan; built in from the first cut. ``spice/bias.spice`` holds
-       ``ibias_tia``; rx and match feed ``2*ibias_tia`` at IBIAS and the tia bench feeds
-       ``ibias_tia``.
+     - Held for the plan; built in from the first cut, and changed by case 13: one bias
+       branch (``spice/tiabias.spice``) now serves both TIAs. ``spice/bias.spice`` holds
+       ``ibias_ref``, the current into that branch, and every bench (rx, image, match and
+       tia, which loads the branch with both TIAs) feeds exactly that.
 
 Review of the first landing
 ---------------------------
