@@ -10,35 +10,24 @@ import math
 import os
 import sys
 
-from .rx import DRIFT_LIMIT, sequences
-from .wave import WaveformError, fit, read, read_params
+from .rx import check_drift, intermediate_frequency, output_fits, sequences
+from .wave import WaveformError, post_main, read, read_params
 
 PARAMS = ["fs", "fw", "fi", "arf", "tsettle", "twin"]
 OUTPUTS = ["v(oip)", "v(oin)", "v(oqp)", "v(oqn)"]
-AGREEMENT_DB = 1.0
 
 
 def output_sequences(wave, intermediate, start, stop):
     """Wanted and image sequences of one run, after the drift check."""
-    phasors = {}
-    for name, plus, minus in (("i", "v(oip)", "v(oin)"), ("q", "v(oqp)", "v(oqn)")):
-        _, slope, (phasor,) = fit(wave["time"], wave[plus] - wave[minus], [intermediate], start, stop)
-        if phasor == 0:
-            raise WaveformError(f"the {name} output carries no tone at the IF")
-        drift = abs(slope) * (stop - start) / abs(phasor)
-        if drift > DRIFT_LIMIT:
-            raise WaveformError(
-                f"{name} output drifts by {100 * drift:.2f}% of the tone across the window: not settled")
-        phasors[name] = phasor
-    return sequences(phasors["i"], phasors["q"])
+    tones, drift = output_fits(wave, [intermediate], start, stop)
+    check_drift(drift)
+    return sequences(tones["i"][0], tones["q"][0])
 
 
 def figures(wanted_run, image_run, params):
     start = params["tsettle"]
     stop = start + params["twin"]
-    intermediate = params["fw"] - params["fs"]
-    if abs((params["fs"] - params["fi"]) - intermediate) > 1e-6 * intermediate:
-        raise WaveformError("the image tone does not sit at fs less the IF")
+    intermediate = intermediate_frequency(params)
     w1, m1 = output_sequences(wanted_run, intermediate, start, stop)
     w2, m2 = output_sequences(image_run, intermediate, start, stop)
     if m1 == 0 or w2 == 0:
@@ -53,21 +42,12 @@ def figures(wanted_run, image_run, params):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("image: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
+    def compute(folder):
         params = read_params(os.path.join(folder, "image_params.txt"), PARAMS)
         wanted_run = read(os.path.join(folder, "image_wanted.dat"), OUTPUTS)
         image_run = read(os.path.join(folder, "image_image.dat"), OUTPUTS)
-        result = figures(wanted_run, image_run, params)
-    except (WaveformError, ValueError) as error:
-        print(f"image: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures(wanted_run, image_run, params)
+    return post_main("image", compute)
 
 
 if __name__ == "__main__":

@@ -4,8 +4,8 @@ import math
 import os
 import sys
 
-from .rx import DRIFT_LIMIT
-from .wave import WaveformError, db20, fit, read, read_params, tone
+from .rx import check_drift, output_fits
+from .wave import WaveformError, db20, post_main, read, read_params, tone
 
 PARAMS = ["fs", "f1", "f2", "arf", "tsettle", "ncyc"]
 COLUMNS = ["v(rfp)", "v(rfn)", "v(srcp)", "v(srcn)", "v(oip)", "v(oin)", "v(oqp)", "v(oqn)"]
@@ -40,24 +40,18 @@ def port_impedance(wave, frequency, amplitude, start, stop):
 
 
 def drift(wave, params, start, stop):
-    """Largest drift of the I and Q outputs across the window, as a share of the tone that
-    the second RF tone puts at its IF; the first sits at fs and gives DC."""
-    intermediate = abs(params["f2"] - params["fs"])
-    worst = 0.0
-    for plus, minus in (("v(oip)", "v(oin)"), ("v(oqp)", "v(oqn)")):
-        _, slope, (phasor,) = fit(wave["time"], wave[plus] - wave[minus], [intermediate], start, stop)
-        if phasor == 0:
-            raise WaveformError("an output carries no tone at the IF")
-        worst = max(worst, abs(slope) * (stop - start) / abs(phasor))
-    return worst
+    """Drift of the I and Q outputs across the window, as a share of the tone that the
+    second RF tone puts at its IF; the first sits at fs and gives DC."""
+    _, shares = output_fits(wave, [abs(params["f2"] - params["fs"])], start, stop)
+    return shares
 
 
 def figures(wave, params):
     start = params["tsettle"]
     stop = start + params["ncyc"] / params["f1"]
-    out = {"drift_pct": 100 * drift(wave, params, start, stop)}
-    if out["drift_pct"] > 100 * DRIFT_LIMIT:
-        raise WaveformError(f"outputs drift by {out['drift_pct']:.2f}% of the tone across the window: not settled")
+    shares = drift(wave, params, start, stop)
+    out = {"drift_pct": 100 * max(shares.values())}
+    check_drift(shares)
     worst = -math.inf
     for frequency in (params["f1"], params["f2"]):
         impedance = port_impedance(wave, frequency, params["arf"], start, stop)
@@ -72,20 +66,10 @@ def figures(wave, params):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("match: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
+    def compute(folder):
         params = read_params(os.path.join(folder, "match_params.txt"), PARAMS)
-        wave = read(os.path.join(folder, "match.dat"), COLUMNS)
-        result = figures(wave, params)
-    except (WaveformError, ValueError, ZeroDivisionError) as error:
-        print(f"match: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures(read(os.path.join(folder, "match.dat"), COLUMNS), params)
+    return post_main("match", compute, (WaveformError, ValueError, ZeroDivisionError))
 
 
 if __name__ == "__main__":

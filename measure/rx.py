@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from . import iq, lo
-from .wave import WaveformError, db20, fit, mean, read, read_params
+from .wave import WaveformError, db20, fit, mean, post_main, read, read_params
 
 PARAMS = ["vdd", "fs", "fw", "fi", "fb", "arf_w", "arf_i", "arf_b", "tsettle", "twin", "von"]
 PORT = ["v(rfp)", "v(rfn)"]
@@ -34,32 +34,46 @@ DRIFT_LIMIT = 0.01
 BALUN_CMRR_DB = 20.0
 
 
+def output_fits(wave, frequencies, start, stop):
+    """Fitted tones of the differential I and Q outputs, and their drift.
+
+    Returns ({'i': [A...], 'q': [A...]}, {'i': share, 'q': share}), the tones in the order of
+    frequencies and the drift being the change of the fitted straight line across the
+    window as a share of the channel's first tone.
+    """
+    tones = {}
+    drift = {}
+    for name, plus, minus in (("i", "v(oip)", "v(oin)"), ("q", "v(oqp)", "v(oqn)")):
+        _, slope, fitted = fit(wave["time"], wave[plus] - wave[minus], frequencies, start, stop)
+        if fitted[0] == 0:
+            raise WaveformError(f"the {name} output carries no tone at the IF")
+        tones[name] = fitted
+        drift[name] = abs(slope) * (stop - start) / abs(fitted[0])
+    return tones, drift
+
+
 def baseband(wave, params, start, stop):
     """Fitted IF phasors of the differential I and Q outputs, and their drift.
 
-    Returns {'i': {freq: A}, 'q': {...}, 'drift': {'i': share, 'q': share}}, the drift being
-    the change of the fitted straight line across the window as a share of the channel's
-    largest tone at the IF.
+    Returns {'i': {freq: A}, 'q': {...}, 'drift': {'i': share, 'q': share}}.
     """
-    time = wave["time"]
     intermediates = if_tones(params)
-    result = {"drift": {}}
-    for name, plus, minus in (("i", "v(oip)", "v(oin)"), ("q", "v(oqp)", "v(oqn)")):
-        _, slope, tones = fit(time, wave[plus] - wave[minus], intermediates, start, stop)
-        result[name] = dict(zip(intermediates, tones))
-        signal = abs(tones[0])
-        if signal == 0:
-            raise WaveformError(f"the {name} output carries no tone at the IF")
-        result["drift"][name] = abs(slope) * (stop - start) / signal
-    return result
+    tones, drift = output_fits(wave, intermediates, start, stop)
+    return {"i": dict(zip(intermediates, tones["i"])), "q": dict(zip(intermediates, tones["q"])),
+            "drift": drift}
+
+
+def intermediate_frequency(params):
+    """The IF, at which the wanted tone (fs + IF) and the image tone (fs - IF) both land."""
+    intermediate = params["fw"] - params["fs"]
+    if abs((params["fs"] - params["fi"]) - intermediate) > 1e-6 * intermediate:
+        raise WaveformError("the image tone does not sit at fs less the IF")
+    return intermediate
 
 
 def if_tones(params):
     """Baseband frequencies in the run: the IF first (wanted and image share it), then the blocker's."""
-    intermediate = params["fw"] - params["fs"]
-    if abs((params["fs"] - params["fi"]) - intermediate) > 1e-6 * intermediate:
-        raise WaveformError("the image tone does not sit at fs less the IF")
-    tones = [intermediate]
+    tones = [intermediate_frequency(params)]
     if params["arf_b"] > 0:
         tones.append(params["fb"] - params["fs"])
     return tones
@@ -181,20 +195,10 @@ def figures(wave, params):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("rx: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
+    def compute(folder):
         params = read_params(os.path.join(folder, "rx_params.txt"), PARAMS)
-        wave = read(os.path.join(folder, "rx.dat"), COLUMNS)
-        result = figures(wave, params)
-    except (WaveformError, ValueError) as error:
-        print(f"rx: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures(read(os.path.join(folder, "rx.dat"), COLUMNS), params)
+    return post_main("rx", compute)
 
 
 if __name__ == "__main__":

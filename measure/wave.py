@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -92,18 +93,24 @@ def window(time, values, start, stop):
     return clipped_time, clipped
 
 
+def whole_periods(frequency, start, stop):
+    """Number of periods of the tone in the window, which must be a whole number."""
+    cycles = frequency * (stop - start)
+    if frequency <= 0 or abs(cycles - round(cycles)) > 1e-6 * max(cycles, 1) or round(cycles) < 1:
+        raise WaveformError(f"{frequency:.6g} Hz has {cycles:.6g} periods in the window, not a whole number")
+    return round(cycles)
+
+
 def tone(time, values, frequency, start, stop):
     """Complex amplitude A of the tone, so that values ~ Re(A exp(j 2 pi f t)).
 
     The window must hold whole periods of the tone. The integral is trapezoidal over the
     simulator's own points, which suits the uneven time step of a transient.
     """
-    cycles = frequency * (stop - start)
-    if frequency <= 0 or abs(cycles - round(cycles)) > 1e-6 * max(cycles, 1) or round(cycles) < 1:
-        raise WaveformError(f"{frequency:.6g} Hz has {cycles:.6g} periods in the window, not a whole number")
+    cycles = whole_periods(frequency, start, stop)
     clipped_time, clipped = window(time, values, start, stop)
-    if len(clipped_time) < 8 * round(cycles):
-        raise WaveformError(f"{len(clipped_time)} points for {round(cycles)} periods of {frequency:.6g} Hz")
+    if len(clipped_time) < 8 * cycles:
+        raise WaveformError(f"{len(clipped_time)} points for {cycles} periods of {frequency:.6g} Hz")
     phasor = np.exp(-2j * math.pi * frequency * clipped_time)
     return 2.0 / (stop - start) * np.trapezoid(clipped * phasor, clipped_time)
 
@@ -117,15 +124,11 @@ def fit(time, values, frequencies, start, stop):
     the trapezoid rule over the simulator's own, uneven points.
     Returns (dc, slope in units per second, list of complex A_k).
     """
-    for frequency in frequencies:
-        cycles = frequency * (stop - start)
-        if frequency <= 0 or abs(cycles - round(cycles)) > 1e-6 * max(cycles, 1) or round(cycles) < 1:
-            raise WaveformError(
-                f"{frequency:.6g} Hz has {cycles:.6g} periods in the window, not a whole number")
-    if len(set(round(f * (stop - start)) for f in frequencies)) != len(frequencies):
+    bins = [whole_periods(frequency, start, stop) for frequency in frequencies]
+    if len(set(bins)) != len(bins):
         raise WaveformError("two tones share one bin")
     clipped_time, clipped = window(time, values, start, stop)
-    most = max([round(f * (stop - start)) for f in frequencies] + [1])
+    most = max(bins + [1])
     if len(clipped_time) < 8 * most:
         raise WaveformError(f"{len(clipped_time)} points for {most} periods in the window")
     span = stop - start
@@ -155,3 +158,21 @@ def mean(time, values, start, stop):
 
 def db20(ratio):
     return 20.0 * math.log10(ratio)
+
+
+def post_main(label, compute, errors=(WaveformError, ValueError)):
+    """Entry of a bench's post script: compute(folder) reads what the deck wrote in
+    $SIGNOFF_DIR and returns its figures, printed as 'name = value'. An error prints
+    nothing on stdout and exits non-zero, so the run gives no figure."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{label}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        result = compute(folder)
+    except errors as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
