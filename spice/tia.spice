@@ -76,11 +76,14 @@ xmpl1a oan vbq VDD VDD sky130_fd_pr__pfet_01v8 w=133 l=0.35 nf=12 ad=38.57 as=38
 xmpl1b oan vbq VDD VDD sky130_fd_pr__pfet_01v8 w=133 l=0.35 nf=12 ad=38.57 as=38.57 pd=6.96 ps=29.13
 xmpl2a oap vbq VDD VDD sky130_fd_pr__pfet_01v8 w=133 l=0.35 nf=12 ad=38.57 as=38.57 pd=6.96 ps=29.13
 xmpl2b oap vbq VDD VDD sky130_fd_pr__pfet_01v8 w=133 l=0.35 nf=12 ad=38.57 as=38.57 pd=6.96 ps=29.13
-* W 56 on VBP: a fixed 49 uA a side on top, so the pull-up exceeds xm2a at
-* every corner; it is also the first pull-up on a supply ramp, before the
-* first stage is up
-xmpf1 oan VBP VDD VDD sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=6 ad=16.24 as=16.24 pd=3.48 ps=22.15
-xmpf2 oap VBP VDD VDD sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=6 ad=16.24 as=16.24 pd=3.48 ps=22.15
+* W 84 on VBP: a fixed 68 uA a side on top at ss, so the pull-up exceeds
+* xm2a at every corner; it is also the first pull-up on a supply ramp,
+* before the first stage is up. At W 56 (46 uA) it beat xm2a by only 13 uA
+* at ss, and the output common mode took 0.4 us to rise from the ramp: the
+* whole receiver needed 0.8 us to settle. Now the surplus is 36 uA (tset_a
+* 303 against 381 ns at ss, signoff sim tia --corner ss; op currents).
+xmpf1 oan VBP VDD VDD sky130_fd_pr__pfet_01v8 w=84 l=0.5 nf=9 ad=24.36 as=24.36 pd=5.22 ps=23.89
+xmpf2 oap VBP VDD VDD sky130_fd_pr__pfet_01v8 w=84 l=0.5 nf=9 ad=24.36 as=24.36 pd=5.22 ps=23.89
 
 * compensation
 * The capacitors return to the cascode sources, not to x1/x2: their current
@@ -112,13 +115,16 @@ xmcs cd s ctail ctail sky130_fd_pr__pfet_01v8 w=480 l=0.25 nf=48 ad=139.2 as=139
 xmcr g vref ctail ctail sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=24 ad=69.6 as=69.6 pd=13.92 ps=33.92
 * W 26: same VGS as the g diode, so both pair drains sit alike
 xmcd cd cd VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=0.5 nf=3 ad=7.54 as=7.54 pd=1.74 ps=19.07
-* The g diode sees the reference-side 13 uA less a fixed 11.4 uA, which
-* raises the loop gain about sevenfold. From outputs near VDD the whole 40 uA
-* lands here and the 11x mirror pulls about 320 uA a side. W 5.6 centres the
-* output common mode at 0.302, 0.301 and 0.304 V at tt, ss and ff.
+* The g diode sees the reference-side current less a fixed 7.9 uA at ss,
+* 3.1 uA in all (1.1 uA with W 5.6 here and W 56 pull-ups, which left the
+* common-mode loop 57 degrees in one ss sample), and sets the sink that the
+* fixed pull-up leaves to the 11x mirror. From outputs near VDD the whole
+* 40 uA lands here and the mirror pulls about 320 uA a side. W 4.4 centres
+* the output common mode at 0.300, 0.299 and 0.302 V at tt, ss and ff
+* (vocm_out, tia bench).
 * W 4 L 0.25: small gate area on g, whose pole sets the loop's phase margin
 xmcg g g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmck g vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=4 nf=1 ad=1.624 as=1.624 pd=6.18 ps=6.18
+xmck g vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=4 nf=1 ad=1.276 as=1.276 pd=4.98 ps=4.98
 * W 45: 11x the g diode. 15x left the common-mode loop 55 degrees at ss
 * (tia bench at ss), because the compensation capacitors load the output
 * common mode.
