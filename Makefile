@@ -2,22 +2,26 @@
 
 CONFIG := signoff/cuniq.toml
 CORNER ?= tt
-VDD ?= 1.5
-TEMP ?= 27
+# the corner's own rail and temperature unless given
+VDD ?=
+TEMP ?=
+AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SAMPLES ?= 16
-BENCHES ?= rx tia match lo quad
+CK_DUTY ?= 0.5025
+CK_SKEW ?= 8e-12
+BENCHES ?= rx tia match lo quad model image
 JOBS ?= 8
 PYTHON ?= python3
 # the klayout module: the machine's own Python, where it is set
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: tb mc test signoff layout extract layout-png model clean
+.PHONY: tb mc test signoff layout extract layout-png model clock-tolerance clean
 
 tb:
-	signoff sim $(CONFIG) $(BENCHES) -j $(JOBS) --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
+	signoff sim $(CONFIG) $(BENCHES) -j $(JOBS) --corner $(CORNER) $(AT)
 
 mc:
-	signoff sim $(CONFIG) rx -j $(JOBS) --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples $(SAMPLES)
+	signoff sim $(CONFIG) rx -j $(JOBS) --corner $(CORNER) $(AT) --samples $(SAMPLES)
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -35,8 +39,12 @@ layout-png: layout
 	$(KLAYOUT_PYTHON) layout/quad_png.py
 
 model:
-	@echo "make model: the model is not built yet (listed in signoff/pending)" >&2
-	@exit 1
+	signoff sim $(CONFIG) model --corner $(CORNER) $(AT) --samples 0
+
+# rx over the mismatch samples with the clock at its stated tolerance (outside CI)
+clock-tolerance:
+	signoff sim $(CONFIG) rx -j $(JOBS) --corner $(CORNER) $(AT) \
+		--at ck_duty=$(CK_DUTY) --at ck_skew=$(CK_SKEW) --samples $(SAMPLES) --out build/clock-tolerance
 
 clean:
 	rm -rf build

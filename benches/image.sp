@@ -3,13 +3,15 @@ CUNIQ image tone: the wanted tone alone, then the image tone alone, through the 
 
 * The first run carries only the wanted tone (fs + 2 MHz), the second only the image
 * (fs - 2 MHz) at the same level. Both land at the 2 MHz IF: the wanted tone with Q
-* lagging I, the image with Q leading. The post script compares the direct ratio of
-* the two runs' wanted-sequence outputs with the one-tone figure of the first run.
+* lagging I, the image with Q leading. measure.image takes the direct ratio of the two
+* runs' wanted-sequence outputs and the one-tone figure of the first run.
 .param fs=402e6
 .param fw={fs+2e6} fi={fs-2e6}
 .param arf_level=2m on_w=1 on_i=0
 .param arf_w={arf_level*on_w} arf_i={arf_level*on_i}
-.param tsettle=0.9u twin=0.5u
+* settling and time step as the rx bench
+.param tsettle=0.75u twin=0.5u
+.param tstep=30p
 .param tedge_ck=60p
 .csparam fs={fs}
 .csparam fw={fw}
@@ -28,14 +30,14 @@ rsn rf_n rfn 50
 rcm cm 0 1g
 
 .save v(oip) v(oin) v(oqp) v(oqn)
-.tran 20p {tsettle+twin+1n} {tsettle-1n} uic
+.tran {tstep} {tsettle+twin+1n} {tsettle-1n} uic
 
 .control
 set num_threads=1
 option num_threads=1
 set wr_singlescale
 set wr_vecnames
-* 12 digits: at 1.4 us, 7 would merge time points 0.5 ps apart
+* 12 digits: at 1.25 us, 7 would merge time points 0.5 ps apart
 set numdgt=12
 run
 rusage totiter

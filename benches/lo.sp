@@ -3,17 +3,23 @@ LO chain: div2, phasegen and the quad's final inverters at fs = 402 MHz
 .param fck=804e6
 .param tck={1/fck}
 .param tedge=60p
+* clock tolerance: ck_duty is CKP's high share of the period at VDD/2, CKN is high
+* for the rest; ck_skew delays CKN's edges against CKP's
+.param ck_duty=0.5 ck_skew=0
 * RST falls in the middle of the seventh CKP-high half period, while latch Q is opaque
 * and latch I already holds the reset state
-.param trel={1n + 6.25*tck + tedge/2}
+.param trel={1n + 6*tck + (tedge + ck_duty*tck)/2}
+.csparam ck_duty={ck_duty}
+.csparam ck_skew={ck_skew}
+.csparam trel={trel}
 
 * supply ramp from zero
 vsup vdd 0 pwl(0 0 0.2n 0 3.2n {vdd})
 vss vss 0 0
 
 * differential 2fs clock, 50 ohm sources, 60 ps edges, running before the rail is up
-vckp ckp_src 0 pulse(0 {vdd} 1n {tedge} {tedge} {tck/2-tedge} {tck})
-vckn ckn_src 0 pulse(0 {vdd} {1n+tck/2} {tedge} {tedge} {tck/2-tedge} {tck})
+vckp ckp_src 0 pulse(0 {vdd} 1n {tedge} {tedge} {ck_duty*tck-tedge} {tck})
+vckn ckn_src 0 pulse(0 {vdd} {1n+ck_duty*tck+ck_skew} {tedge} {tedge} {(1-ck_duty)*tck-tedge} {tck})
 rckp ckp_src ckp 50
 rckn ckn_src ckn 50
 
@@ -47,16 +53,21 @@ rbqn bqn cm 100
 
 .save v(vdd) i(vsup) i(vckp) i(vckn) v(ckp) v(ckn) v(rst) v(i) v(ib) v(q) v(qb) v(xq.lo1) v(xq.lo2) v(xq.lo3) v(xq.lo4)
 .option num_threads=1
-.tran 1p 45.2n 0 2p uic
+* the window ends at 22.49 ns; a 4 ps step reads every figure as 2 ps does to 0.004% of
+* I/Q width, 0.002 VDD of crossing and 0.05 ps of divider delay, in half the time (ss
+* and ff, samples 1 to 3)
+.tran 1p 22.7n 0 4p uic
 
 .control
 set num_threads=1
 run
+rusage all
 
-* window: 10 periods of fs after 20 ns, edges from one period near its end
+* window: four periods of fs from 12.54 ns, two after the divider's first Q rise;
+* edges from one period near its end
 let tper = 2/804e6
-let t0 = 20e-9
-let t1 = t0 + 10*tper
+let t0 = 20e-9 - 3*tper
+let t1 = t0 + 4*tper
 let tlast = t1 - 2*tper
 meas tran vdd_v avg v(vdd) from=$&t0 to=$&t1
 let vhalf = vdd_v/2
@@ -65,12 +76,12 @@ let vhalf = vdd_v/2
 let psup = -v(vdd)*i(vsup)*1e3
 meas tran power_mw avg psup from=$&t0 to=$&t1
 
-* clock line load, from the charge that each clock source gives over one rising half period
+* clock line load, from the charge that each clock source gives over its high time
 let tck = 1/804e6
-let tckp_up = 1e-9 + 16*tck
-let tckp_end = tckp_up + tck/2
-let tckn_up = tckp_up + tck/2
-let tckn_end = tckn_up + tck/2
+let tckp_up = 1e-9 + 12*tck
+let tckp_end = tckp_up + ck_duty*tck
+let tckn_up = tckp_end + ck_skew
+let tckn_end = tckn_up + (1 - ck_duty)*tck
 meas tran charge_ckp integ i(vckp) from=$&tckp_up to=$&tckp_end
 meas tran charge_ckn integ i(vckn) from=$&tckn_up to=$&tckn_end
 let load = -charge_ckp/vdd_v
@@ -122,6 +133,8 @@ let width_i = ton_fall1 - ton_rise1 + ton_fall3 - ton_rise3
 let width_q = ton_fall2 - ton_rise2 + ton_fall4 - ton_rise4
 let iq_width = 200*(width_q - width_i)/(width_q + width_i)
 echo "iq_width_err_pct = $&iq_width"
+let iq_width_abs = abs(iq_width)
+echo "iq_width_abs_pct = $&iq_width_abs"
 
 * overlap and gap of adjacent phases at the turn-on level
 * The next phase's rise is taken as the one nearest this phase's fall.
@@ -211,7 +224,6 @@ let order = order*(abs(f_lo1 - 402) lt 4)
 echo "lo_order = $&order"
 
 * reset held with the clock running: I high and Q low over the 3 ns before the release edge
-let trel = 1e-9 + 6.25/804e6
 let thold = trel - 3e-9
 let tstop = trel - 100e-12
 let hold_i = v(i) - v(ib)

@@ -1,53 +1,52 @@
-CUNIQ input match: S11 at 402 and 405 MHz from one transient of the whole receiver
+CUNIQ input match: S11 at the wanted tone, fs + 2 MHz, from one transient of the whole receiver
 .include $ROOT/benches/receiver.inc
 
-* two tones; 134 periods of 402 MHz are also 135 of 405 MHz
+* The wanted tone at fs + 2 MHz, where the receiver listens; at fs itself it would land
+* at DC, where the port impedance depends on its phase against the LO. The LO at 402 MHz,
+* the band's lower end. With the LO at 403 MHz and the tone at 405 MHz, the band's upper
+* edge, S11 read within 0.06 dB of this at tt, ss and ff, less than the time step moves
+* it (0.1 dB from 20 to 30 ps); that window needs 1 us for whole periods of both.
 .param fs=402e6
-.param f1=402e6 f2=405e6
+.param fw={fs+2e6}
 .param arf=20m
-* 0.9 us of settling, as the rx bench: the outputs drift under 1% of the
-* 3 MHz tone across the window (the post script refuses the window otherwise)
-.param tsettle=0.9u
-.param ncyc=134
-.param twin={ncyc/f1}
+* 0.7 us of settling: the outputs drift by at most 0.19% of this tone across the
+* window (ss); the post script refuses a window that drifts by more than 1%
+.param tsettle=0.7u twin=0.5u
+.param tstep=30p
 .param tedge_ck=60p
 .csparam fs={fs}
-.csparam f1={f1}
-.csparam f2={f2}
+.csparam fw={fw}
 .csparam arf={arf}
 .csparam tsettle={tsettle}
-.csparam ncyc={ncyc}
+.csparam twin={twin}
 
 * balun stand-in: antiphase halves of the 100 ohm source around a centre
 * that floats (1 Gohm to ground), so the port takes the quad's common mode;
-* arf is the open-circuit differential amplitude of each tone
-vs1p srcp mp sin(0 {arf/2} {f1})
-vs2p mp cm sin(0 {arf/2} {f2})
-vs1n srcn mn sin(0 {-arf/2} {f1})
-vs2n mn cm sin(0 {-arf/2} {f2})
+* arf is the open-circuit differential amplitude
+vsp srcp cm sin(0 {arf/2} {fw})
+vsn srcn cm sin(0 {-arf/2} {fw})
 rsp srcp rfp 50
 rsn srcn rfn 50
 rcm cm 0 1g
 
-.option num_threads=1
 .save v(rfp) v(rfn) v(srcp) v(srcn) v(oip) v(oin) v(oqp) v(oqn)
 * save a little past both ends of the window
-.tran 5p {tsettle+twin+1n} {tsettle-1n} uic
+.tran {tstep} {tsettle+twin+1n} {tsettle-1n} uic
 
 .control
 set num_threads=1
 option num_threads=1
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
-* 12 digits: at 1.4 us, 7 would merge time points 0.5 ps apart
+* 12 digits: at 1.2 us, 7 would merge time points 0.5 ps apart
 set numdgt=12
 wrdata match.dat v(rfp) v(rfn) v(srcp) v(srcn) v(oip) v(oin) v(oqp) v(oqn)
 echo "fs $&fs" > match_params.txt
-echo "f1 $&f1" >> match_params.txt
-echo "f2 $&f2" >> match_params.txt
+echo "fw $&fw" >> match_params.txt
 echo "arf $&arf" >> match_params.txt
 echo "tsettle $&tsettle" >> match_params.txt
-echo "ncyc $&ncyc" >> match_params.txt
+echo "twin $&twin" >> match_params.txt
 .endc
 .end

@@ -7,9 +7,14 @@
 * supply ramp
 vvdd vdd 0 pwl(0 0 2n 0 7n {vdd})
 
-* bench clock at 2fs, antiphase, 50 ohm each, running before the rail is up
-vckp ckp_s 0 pulse(0 {vdd} 0 {tedge_ck} {tedge_ck} {0.5/(2*fs)-tedge_ck} {1/(2*fs)})
-vckn ckn_s 0 pulse({vdd} 0 0 {tedge_ck} {tedge_ck} {0.5/(2*fs)-tedge_ck} {1/(2*fs)})
+* bench clock at 2fs, antiphase, 50 ohm each, running before the rail is up.
+* ck_duty: CKP's high share of the period at VDD/2, CKN high for the rest;
+* ck_skew: CKN's edges later than CKP's. A negative skew starts CKN a period on.
+.param ck_duty=0.5 ck_skew=0
+.param tck={1/(2*fs)}
+.param tdn_ck={ck_skew < 0 ? ck_skew + tck : ck_skew}
+vckp ckp_s 0 pulse(0 {vdd} 0 {tedge_ck} {tedge_ck} {ck_duty*tck-tedge_ck} {tck})
+vckn ckn_s 0 pulse({vdd} 0 {tdn_ck} {tedge_ck} {tedge_ck} {ck_duty*tck-tedge_ck} {tck})
 rckp ckp_s ckp 50
 rckn ckn_s ckn 50
 

@@ -5,9 +5,13 @@ CUNIQ whole receiver: wanted tone and blocker through the 100 ohm source
 .param fs=402e6
 .param fw={fs+2e6} fi={fs-2e6} fb={fs+20e6}
 .param arf_w=2m arf_i=0 arf_b=2m
-* 0.9 us of settling: the outputs drift under 1% of the tone across the window
-* in every sample (the post script refuses the window otherwise)
-.param tsettle=0.9u twin=0.5u
+* 0.75 us of settling: the output common mode is up by about 0.3 us at ss, and the
+* mismatch offsets then settle with about 80 ns; the outputs drift under 1% of the
+* tone across the window in every sample (0.68% at 0.7 us in the worst of the 16 ss
+* samples; the post script refuses the window otherwise)
+.param tsettle=0.75u twin=0.5u
+* 30 ps: within 0.02 dB of gain and 0.2 dB of image rejection of a 20 ps run
+.param tstep=30p
 .param tedge_ck=60p
 * switch turn-on level: the lvt switch threshold at ff, 70 C plus the 0.30 V switch
 * common mode, as the lo bench takes it
@@ -27,18 +31,18 @@ CUNIQ whole receiver: wanted tone and blocker through the 100 ohm source
 * balun: antiphase halves of the 100 ohm source around a floating centre;
 * arf_w and arf_b are the open-circuit differential amplitudes
 vrfpw rf_wp cm sin(0 {arf_w/2} {fw})
-vrfpb rf_p rf_wp sin(0 {arf_b/2} {fb})
+vrfpb srcp rf_wp sin(0 {arf_b/2} {fb})
 vrfnw rf_wn cm sin(0 {-arf_w/2} {fw})
-vrfnb rf_n rf_wn sin(0 {-arf_b/2} {fb})
-rsp rf_p rfp 50
-rsn rf_n rfn 50
+vrfnb srcn rf_wn sin(0 {-arf_b/2} {fb})
+rsp srcp rfp 50
+rsn srcn rfn 50
 rcm cm 0 1g
 
-.save v(rfp) v(rfn) v(oip) v(oin) v(oqp) v(oqn) i(vvdd) i(vibias)
+.save v(rfp) v(rfn) v(srcp) v(srcn) v(oip) v(oin) v(oqp) v(oqn) i(vvdd) i(vibias)
 .save v(ckp_s) v(ckn_s) i(vckp) i(vckn)
 .save v(xdut.xq.lo1) v(xdut.xq.lo2) v(xdut.xq.lo3) v(xdut.xq.lo4)
 .save v(xdut.bip) v(xdut.bin) v(xdut.bqp) v(xdut.bqn)
-.tran 20p {tsettle+twin+1n} {tsettle-1n} uic
+.tran {tstep} {tsettle+twin+1n} {tsettle-1n} uic
 
 .control
 set num_threads=1
@@ -47,9 +51,9 @@ run
 rusage all
 set wr_singlescale
 set wr_vecnames
-* 12 digits: at 1.4 us, 7 would merge time points 0.5 ps apart
+* 12 digits: at 1.25 us, 7 would merge time points 0.5 ps apart
 set numdgt=12
-wrdata rx.dat v(rfp) v(rfn) v(oip) v(oin) v(oqp) v(oqn) i(vvdd) i(vibias) v(xdut.xq.lo1) v(xdut.xq.lo2) v(xdut.xq.lo3) v(xdut.xq.lo4) v(xdut.bip) v(xdut.bin) v(xdut.bqp) v(xdut.bqn) v(ckp_s) v(ckn_s) i(vckp) i(vckn)
+wrdata rx.dat v(rfp) v(rfn) v(srcp) v(srcn) v(oip) v(oin) v(oqp) v(oqn) i(vvdd) i(vibias) v(xdut.xq.lo1) v(xdut.xq.lo2) v(xdut.xq.lo3) v(xdut.xq.lo4) v(xdut.bip) v(xdut.bin) v(xdut.bqp) v(xdut.bqn) v(ckp_s) v(ckn_s) i(vckp) i(vckn)
 echo "vdd $&vdd" > rx_params.txt
 echo "fs $&fs" >> rx_params.txt
 echo "fw $&fw" >> rx_params.txt

@@ -27,10 +27,9 @@ First review
        wanted tone.
      - rx at tt (``q_lag_deg``, ``function``); ``tests/test_measure.py`` checks a tone of
        known sign and that swapping I and Q inverts the image rejection. The image bench
-       runs the image tone alone at tt on two mismatch samples (own row
-       ``image_direct``): the sign holds (the image comes out in the image sequence, 24.9
-       dB of gain there), but the direct ratio reads 4.7 and 10.1 dB above the one-tone
-       figure, a listed miss in ``signoff/pending`` (``doc/failures.rst``).
+       runs the image tone alone on two ss samples: the image comes out in the image
+       sequence, and the direct ratio is held to 30 dB (own rows
+       ``image_direct_transistors``, ``image_direct``).
    * - 2
      - RF CF is the only designed pole and the path capacitors give a second one near
        50 MHz, so the blocker 20 MHz away is only 12 to 15 dB down.
@@ -44,7 +43,9 @@ First review
      - serious
      - Offset sigma at most 0.45 mV per TIA; the 0.64 factor goes into the model.
      - rx mismatch run at ss (``fs_leakage``, with ``dc_i_mv`` and ``dc_q_mv`` printed per
-       sample). The model test is not built yet (the model is on the pending list).
+       sample). ``tests/test_model.py`` holds the 0.64 factor for an ideal TIA at the ss
+       switch resistance, and the model bench prints ``port_per_tia_offset`` with the
+       corner's own switches and TIAs at tt, ss and ff.
    * - 4
      - At ss, 1.3 V, 0 C the PMOS pair leaves the tail 0.12 V at a 0.35 V common mode.
      - serious
@@ -211,3 +212,106 @@ are from the runs named in the README's results table unless a run is named here
        VDD, and ``clock_net_mw``, their net energy; the README gives it beside the power
        row.
      - rx at every corner.
+
+Review of the second landing
+----------------------------
+
+One reviewer read the landed netlists, benches, measurement code, the layout script and a
+CI run, reran the lo bench with a clock off its ideal shape and one TIA sample at 70 C,
+reran the rx bench at ss with a 1% clock duty error, and released the divider's reset at
+eight phases of the clock. Cases 21, 25, 26 and 28 have not been worked yet; they stay
+open with the sequencer and the release work that follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - The I paths take CKP's high halves and the Q paths CKN's, so the clock's duty
+       error is an I/Q pulse-width error: 1% of duty took the worst of 8 ss samples from
+       42.9 to 31.4 dB, and no row stated what clock the receiver needs.
+     - serious
+     - The model sweeps image rejection against duty and skew over 16 fixed-seed draws
+       at ss. The stated clock tolerance is CKP high for 50% +/- 0.25% of the period and
+       CKN within 8 ps of CKP: a quarter of the duty and half of the skew at which the
+       worst draw reaches 30 dB, the duty held tighter so that the pulse-width
+       difference stays within the I/Q budget's 3%.
+     - model bench at ss (``clock_duty_reach_pct``, ``clock_skew_reach_ps``, row
+       ``model_clock_tolerance``); lo rows ``lo_overlap_clock`` and
+       ``lo_iq_width_clock`` over 16 samples at ss and ff with the clock at the
+       tolerance; ``make clock-tolerance``, rx over the 16 ss samples at the tolerance,
+       recorded in the README.
+   * - 20
+     - An LO quadrature error and a baseband phase difference enter the one-tone figure
+       as theta + phi and the direct ratio as theta - phi, so the image_direct row's 1 dB
+       agreement was wrong by design, and its pending reason blamed transparency.
+     - moderate
+     - The agreement row is gone. The direct ratio is held to 30 dB in every ss sample
+       by the model fed with each sample's block simulations, and checked against the
+       transistors in two ss samples; the failure note is rewritten.
+     - rows ``image_direct`` (model, 16 ss samples), ``image_direct_transistors`` and
+       ``image_direct_model_error`` (image bench, 2 ss samples); ``tests/test_image.py``
+       and ``tests/test_model.py`` hold the theta + phi and theta - phi case.
+   * - 21
+     - Ron is 22.6 to 23.2 ohm at ss with the wiring's resistance extracted, against the
+       20 ohm budget, while the sign-off's capacitance-only extraction reads 17.65 ohm.
+     - moderate
+     - Not worked yet: heavier risers, trunk and RF bars or wider switches.
+     - None yet; the note in ``doc/failures.rst`` stays open.
+   * - 22
+     - The clock power counted the source current only while the source sat above
+       VDD/2, about half the charge with 60 ps edges.
+     - moderate
+     - The positive current that each clock source delivers over whole cycles, times
+       VDD.
+     - ``tests/test_measure.py``, a capacitor charged through 50 ohm by finite edges
+       against C V^2 f; rx ``clock_mw`` at every corner.
+   * - 23
+     - The common-mode loop read 57.3 degrees in one ss sample, because the CMFB's g
+       diode carried only about 1 uA.
+     - moderate
+     - The larger fixed pull-up of the second stage (made for the start-up time, see
+       ``doc/failures.rst``) leaves the g diode about 3 uA at ss.
+     - rows ``tia_pm_dm_samples`` and ``tia_pm_cm_samples`` over the 16 samples at tt,
+       ss and ff that the tia bench runs for its start-up rows.
+   * - 24
+     - S11 was measured at zero IF, where the port impedance depends on the tone's phase
+       against the LO.
+     - moderate
+     - S11 at the channel offset, fs + 2 MHz.
+     - rx prints ``s11_db`` at every corner; the match bench (stretch row) runs one
+       20 mV tone at fs + 2 MHz at tt, ss and ff.
+   * - 25
+     - Released at eight phases of the clock, the divider's start state flips for
+       releases while CKN is high (three of eight at ss, one at ff).
+     - moderate
+     - Not worked yet; comes with the sequencer, whose release is asynchronous.
+     - None yet.
+   * - 26
+     - The TIA common-mode reference misses 0.30 +/- 0.03 V at the supply and temperature
+       crossings in 6 and 3 of 16 samples.
+     - moderate
+     - Not worked yet.
+     - Listed in ``signoff/pending`` (``tia_cm_crossings``).
+   * - 27
+     - CI spent about 250 CPU-minutes in ngspice, past what a 2-core machine finishes
+       in 120 minutes.
+     - serious
+     - rx settles 0.75 us instead of 0.9 (after the TIA start-up change) at a 30 ps
+       step; lo runs half as long at a 4 ps step; S11 from one cheaper run; no crossing
+       run repeats a nominal corner; the image bench checks the model on two samples.
+       No locked row lost a corner or a sample.
+     - ``.ci/run`` prints the sign-off CPU time and the wall time; the README gives
+       both.
+   * - 28
+     - The MIM array puts the I paths on the outer columns, so edge effects land as an
+       I-against-Q capacitance difference that no mismatch sample shows.
+     - minor
+     - Not worked yet: a ring of dummy units.
+     - None yet.
+

@@ -254,20 +254,63 @@ Image rejection read from windows that had not settled
    degree, and a drift under 0.06% of the tone in every sample (rx --corner ss
    --samples 16 on the first-cut circuit with the new post script, a scratch copy).
 
-Direct image ratio disagrees with the one-tone figure (open)
+Direct image ratio held to agree with the one-tone figure
    The image bench runs the wanted tone alone and then the image tone alone at the same
    level. In the ``.ci/run`` on commit e6bc553 the direct ratio of the two runs' wanted
    sequences read 57.2 and 58.9 dB at tt samples 1 and 2, where the one-tone figure of
-   the first run read 52.5 and 48.8 dB: 4.7 and 10.1 dB apart, against the 1 dB that the
-   own row allows. A receiver that is a pair of unequal I and Q channels after an ideal
-   quadrature mixer gives equal figures (``tests/test_image.py`` checks that arithmetic),
-   so the leakage of this receiver is not that plain imbalance. The suspect is the
-   mixer's transparency: a mismatch of the I and Q baseband impedances is re-upconverted
-   to the RF port at the mirror frequency and downconverted again, adding to the image
-   sequence with a phase that differs between the two runs. It has not been tested; the
-   next step is to save the port voltage in both runs and compare its mirror-frequency
-   part. The image_rejection row holds the one-tone figure, the lower of the two, so it
-   errs on the safe side. Listed in ``signoff/pending``.
+   the first run read 52.5 and 48.8 dB, and an own row demanded agreement within 1 dB.
+   The row was wrong, not the receiver. An LO quadrature error theta and a baseband I/Q
+   phase difference phi enter the one-tone figure as theta + phi and the direct ratio as
+   theta - phi, so the two differ by design and either can be the lower; a receiver with
+   only one of the two errors gives equal figures. ``tests/test_image.py`` holds both
+   orders on synthetic outputs and ``tests/test_model.py`` the same on the harmonic
+   transfer function. The agreement row is gone. The direct ratio is now held to 30 dB
+   in every sample of the ss run by the model, fed with each sample's block simulations
+   (``image_direct``), and checked against the transistors in two ss samples on the image
+   bench (``image_direct_transistors``, ``image_direct_model_error``). The earlier notes
+   blamed the mixer's transparency and called the one-tone row the safe one; no run
+   showed either, and both are withdrawn.
+
+Settling bound by the TIA's common-mode start-up
+   With 0.5 us of settling the worst ss sample drifted 9.8% of the tone across the window
+   and 0.82% with 0.7 us (rx saved from zero, ss samples 1 to 4). The output common mode
+   came up late: the CMFB's g diode sat 0.51 V below its final value at 0.3 us and the
+   common mode reached its level near 0.4 us, and only then did the mismatch offsets
+   settle, with about 80 ns (RF CF is 48 ns, slowed by a loop gain of 2 to 3 near 3 MHz
+   at ss, then the 48 ns output pole). The fixed pull-up of the second stage beat its
+   NMOS by only 13 uA at ss, so the common mode rose from the ramp at about 0.7 V/us.
+   The fixed pull-up is now W 84 (36 uA surplus at ss) and the CMFB's fixed sink W 4.4,
+   which keeps the common mode within 1.8 mV of 0.30 V at tt, ss and ff; the tia bench's
+   start-up time at ss fell from 381 to 303 ns, the common-mode margin rose to 73 degrees
+   or more in every sample, and each TIA draws about 0.04 mW more at tt. rx now settles
+   0.75 us: at 0.7 us the worst of the 16 ss samples drifted 0.68% (sample 11), and 0.8 us
+   had been needed before. The offsets' own 80 ns tail is what remains; it is set by the
+   baseband poles that the blocker row needs.
+
+Time step of 40 ps
+   A 40 ps step read image rejection 1.7 dB high in ss sample 2 and raised the drift
+   floor, for 7% fewer time points than 30 ps: the clock and LO edges set most of the
+   steps. rx, image and match run at 30 ps, which reads gain within 0.02 dB, image
+   rejection within 0.2 dB, leakage within 0.04 dB and S11 within 0.12 dB of a 20 ps run
+   (ss samples 1 and 2).
+
+S11 measured at zero IF
+   The match bench measured a tone at fs itself, which lands at DC, where the port
+   impedance depends on the tone's phase against the LO (-5.6 dB at ff at 402 MHz against
+   -9.5 dB at 405 MHz). S11 is now read where the receiver listens, at fs + 2 MHz: from
+   the wanted tone in every rx run, and from a 20 mV tone in the match bench, whose
+   stretch row reads it. The band's upper end (LO 403 MHz, tone 405 MHz, a scratch run)
+   read within 0.06 dB of the lower end at tt, ss and ff.
+
+Match drift does not fall with the tone level
+   A 20 mV tone in the match bench did not cut the drift share tenfold against the rx
+   bench's 2 mV: at ss it drifted 2.4% after 0.5 us, because the tone's own start-up
+   transient scales with it. The match bench settles 0.7 us.
+
+Crossing rows repeated the nominal corners
+   The crossing rows ran every pairing of 1.3 and 1.65 V with 0 and 70 C at ss and ff,
+   so ss at 1.3 V, 0 C and ff at 1.65 V, 70 C ran twice. The rows now cover the other
+   six pairings, and rows of the same bench and conditions share one run.
 
 Benches and measurement
 -----------------------
@@ -291,19 +334,60 @@ Image figures that the simulator cannot resolve
    Without mismatch at tt the image sits about 61 dB below the wanted tone, and the direct
    and one-tone figures read 61.2 and 63.7 dB (image at tt, a scratch run): a difference
    of one part in ten thousand of the wanted tone, the order of the transient's tolerance.
-   The row that compares them runs on two mismatch samples at tt, where the image sits
-   35 to 50 dB down.
+   The image bench runs mismatch samples, at ss, where the image sits 40 to 50 dB down.
 
 Clock power read as the sources' net energy
    The first clock-power figure took the mean of the source voltage times its current:
    0.011 mW at tt, because the pins push charge back while the source is still high. The
-   figure is now the charge drawn while high, times VDD (what a driver spends if none of
-   the returned charge comes back to its rail), and the net energy is printed beside it.
+   next counted the charge drawn only while the source sat above VDD/2 (0.18 mW at tt),
+   but with 60 ps edges about half of it flows below. The figure is now the positive
+   current that each source delivers, over whole clock cycles, times VDD (0.344 mW at tt,
+   rx with the 0.8 us settling), which a test on a capacitor charged through 50 ohm by
+   finite edges checks against C V^2 f; the net energy is printed beside it.
+
+Studies voided by an unsaved vector
+   ``wrdata`` of a vector missing from ``.save`` (``v(srcp)``), and later of a pin name
+   instead of its top-level node (``v(xdut.ibias)``), voided 1.4 us runs after they had
+   finished. A new deck is run for a few ns first.
 
 ``.meas`` results in a control block
    Results of ``.meas`` lines in the netlist part are not vectors inside ``.control``,
    which voided a run that used them there. Benches that need them use ``meas`` inside
    the control block.
+
+Model
+-----
+
+Rectangular gates converged slowly
+   With ideal rectangular gates and no RF-node capacitance, the harmonic series converged
+   slowly: a 2 degree LO error read 1.8, 2.0 and 2.3 degrees of I/Q phase at 24, 40 and 80
+   harmonics. Each gate now has an edge time fitted to the measured conductance (its
+   coefficients fall as 1/m^2), and the RF node carries its extracted capacitance; 40
+   harmonics then read gain within 0.02 dB of 80 (``tests/test_model.py``).
+
+Gate width from the peak conductance at ss
+   The block deck first took each switch's on-conductance as the mean of g(t) above 90%
+   of its peak. At ss the final inverter's output is kicked about 70 mV above VDD at the
+   end of every pulse, so the peak sits 16% above the DC conductance and the width came
+   out at 14.7% of the period instead of 17.0%. The model's gate now has the width that
+   carries the measured charge, integral(g dt), at the DC on-resistance, its centre from
+   the phase of g(t)'s fundamental and its edge from the fundamental's size.
+
+Independent TIA draws overstated the I/Q error
+   The first Monte Carlo drew each TIA's input admittance and transfer apart, with the
+   spread of the mismatch seeds: 3.5% of I/Q gain-error sigma at ss and 27.6 dB in the
+   worst of 16 draws, against 0.52% and 42.9 dB on the transistors. The shared bias branch
+   moves both TIAs' gain alike (5% from seed to seed), and the OTA's gain moves admittance
+   and transfer together, while the closed-loop transimpedance, their ratio, rests on the
+   feedback network. The draws now give the Q TIA its admittance and transimpedance
+   against the I TIA's (1.4% and 0.15% sigma at tt), and each seed's common move of the
+   switches and pulses is taken out; the model's gain-error sigma at ss is 0.82%.
+
+Block decks aborted at ff outside sign-off
+   At ff, 70 C one divider device (w 6, nf 2) has a negative mobility in the kit's
+   parameter check and ngspice aborts, unless it reads the start-up lines that sign-off
+   passes (no model check, HSPICE compatibility). The block runner uses sign-off's file
+   where it is given one and writes the same lines otherwise.
 
 Layout of the quad
 ------------------

@@ -1,20 +1,22 @@
-"""Figures of the image bench: the direct wanted-to-image ratio against the one-tone figure.
+"""Figures of the image bench: the one-tone figure and the direct ratio of a real image tone.
 
 Run 1 carries the wanted tone alone, run 2 the image tone alone, at the same level. Each
 output pair is split into its wanted sequence (Q lagging I) and image sequence at the IF.
 The one-tone figure is wanted over image sequence in run 1; the direct figure is the
 wanted sequence of run 1 over that of run 2, which is what a receiver sees of an image.
+An LO quadrature error and a baseband phase difference add in one of the two figures and
+cancel in the other, so they differ, and either can be the lower.
 """
 
 import math
 import os
-import sys
 
 from .rx import check_drift, intermediate_frequency, output_fits, sequences
-from .wave import WaveformError, post_main, read, read_params
+from .wave import WaveformError, read, read_params
 
 PARAMS = ["fs", "fw", "fi", "arf", "tsettle", "twin"]
 OUTPUTS = ["v(oip)", "v(oin)", "v(oqp)", "v(oqn)"]
+RUNS = ("image_wanted.dat", "image_image.dat")
 
 
 def output_sequences(wave, intermediate, start, stop):
@@ -37,18 +39,11 @@ def figures(wanted_run, image_run, params):
     out["irr_direct_db"] = 20 * math.log10(abs(w1) / abs(w2))
     out["irr_image_run_db"] = 20 * math.log10(abs(m2) / abs(w2))
     out["cg_image_seq_db"] = 20 * math.log10(abs(m2) / (params["arf"] / 2))
-    out["irr_agree_db"] = abs(out["irr_direct_db"] - out["irr_one_tone_db"])
     return out
 
 
-def main():
-    def compute(folder):
-        params = read_params(os.path.join(folder, "image_params.txt"), PARAMS)
-        wanted_run = read(os.path.join(folder, "image_wanted.dat"), OUTPUTS)
-        image_run = read(os.path.join(folder, "image_image.dat"), OUTPUTS)
-        return figures(wanted_run, image_run, params)
-    return post_main("image", compute)
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def folder_figures(folder):
+    """The figures of the two runs that the image deck wrote in `folder`."""
+    params = read_params(os.path.join(folder, "image_params.txt"), PARAMS)
+    runs = [read(os.path.join(folder, name), OUTPUTS) for name in RUNS]
+    return figures(*runs, params)

@@ -1,4 +1,4 @@
-"""Figures of the rx bench: function, gain, image rejection, fs leakage, blocker and power.
+"""Figures of the rx bench: function, gain, image rejection, fs leakage, blocker, S11 and power.
 
 The baseband outputs are fitted with DC, a straight drift and the tones together. A window
 whose outputs still drift by more than DRIFT_LIMIT of the wanted tone gives no figure:
@@ -12,10 +12,10 @@ import sys
 import numpy as np
 
 from . import iq, lo
-from .wave import WaveformError, db20, fit, mean, post_main, read, read_params
+from .wave import WaveformError, db20, fit, mean, positive_mean, post_main, read, read_params, tone, whole_periods
 
 PARAMS = ["vdd", "fs", "fw", "fi", "fb", "arf_w", "arf_i", "arf_b", "tsettle", "twin", "von"]
-PORT = ["v(rfp)", "v(rfn)"]
+PORT = ["v(rfp)", "v(rfn)", "v(srcp)", "v(srcn)"]
 OUTPUTS = ["v(oip)", "v(oin)", "v(oqp)", "v(oqn)"]
 INPUTS = ["v(xdut.bip)", "v(xdut.bin)", "v(xdut.bqp)", "v(xdut.bqn)"]
 GATES = [f"v(xdut.xq.lo{k})" for k in range(1, 5)]
@@ -24,6 +24,8 @@ CLOCK = ["v(ckp_s)", "v(ckn_s)", "i(vckp)", "i(vckn)"]
 COLUMNS = PORT + OUTPUTS + INPUTS + GATES + SUPPLY + CLOCK
 
 SOURCE_OHM = 100.0
+LEG_OHM = SOURCE_OHM / 2
+SOURCE_TOLERANCE = 0.02
 DUTY_RANGE = (0.20, 0.30)
 LAG_RANGE = (80.0, 100.0)
 RAIL_MARGIN = 0.1
@@ -50,6 +52,39 @@ def output_fits(wave, frequencies, start, stop):
         tones[name] = fitted
         drift[name] = abs(slope) * (stop - start) / abs(fitted[0])
     return tones, drift
+
+
+def reflection(impedance, reference=SOURCE_OHM):
+    return (impedance - reference) / (impedance + reference)
+
+
+def port_impedance(wave, frequency, amplitude, start, stop):
+    """Differential impedance V/I of the RF port at one tone.
+
+    The current is the differential one, half the difference of the two legs' currents,
+    each taken across its 50 ohm source resistor from the source side (v(srcp), v(srcn))
+    to the port. The source's own tone must be the one that the deck set.
+    """
+    time = wave["time"]
+    source = tone(time, wave["v(srcp)"] - wave["v(srcn)"], frequency, start, stop)
+    if abs(abs(source) - amplitude) > SOURCE_TOLERANCE * amplitude:
+        raise WaveformError(
+            f"source tone at {frequency:.6g} Hz is {abs(source):.4g} V, the deck set {amplitude:.4g} V")
+    voltage = tone(time, wave["v(rfp)"] - wave["v(rfn)"], frequency, start, stop)
+    leg_p = wave["v(srcp)"] - wave["v(rfp)"]
+    leg_n = wave["v(srcn)"] - wave["v(rfn)"]
+    current = tone(time, (leg_p - leg_n) / (2 * LEG_OHM), frequency, start, stop)
+    if abs(current) * SOURCE_OHM < 1e-3 * amplitude:
+        raise WaveformError(f"no port current at {frequency:.6g} Hz")
+    return voltage / current
+
+
+def clock_power(time, currents, vdd, frequency, start, stop):
+    """VDD times the charge that the clock sources deliver out of their + terminals, counted
+    where positive, over whole clock cycles. currents are the sources' branch currents,
+    which ngspice counts into the + terminal."""
+    whole_periods(frequency, start, stop)
+    return vdd * sum(positive_mean(time, -current, start, stop) for current in currents)
 
 
 def baseband(wave, params, start, stop):
@@ -155,6 +190,12 @@ def figures(wave, params):
     through_balun = abs(port[0]) + abs(common[0]) * 10 ** (-BALUN_CMRR_DB / 20)
     out["leak_balun_dbm"] = 10.0 * math.log10(through_balun ** 2 / (2 * SOURCE_OHM) / 1e-3)
 
+    # S11 at the wanted tone, where the receiver listens
+    impedance = port_impedance(wave, params["fw"], params["arf_w"], start, stop)
+    out["s11_db"] = db20(abs(reflection(impedance)))
+    out["zin_re"] = impedance.real
+    out["zin_im"] = impedance.imag
+
     # levels
     i_diff = wave["v(oip)"] - wave["v(oin)"]
     q_diff = wave["v(oqp)"] - wave["v(oqn)"]
@@ -168,19 +209,15 @@ def figures(wave, params):
     out["out_max"] = max(float(np.max(wave[name][inside])) for name in OUTPUTS)
 
     # power: VDD and the IBIAS feed. The clock apart: the charge that the two bench clock
-    # sources deliver while they are high, times VDD. That is what a driver of the CKP and
-    # CKN pins takes from its rail when none of the current that the pins push back while
-    # high returns to it; the net energy of the sources is printed too.
+    # sources deliver out of their + terminals over whole cycles, times VDD, which is what a
+    # driver of the CKP and CKN pins takes from its rail when none of the charge that the
+    # pins push back returns to it. The sources' net energy is printed too.
     current = -sum(mean(time, wave[name], start, stop) for name in SUPPLY)
     out["power_mw"] = 1e3 * vdd * current
-    clock = 0.0
-    clock_net = 0.0
-    for source, branch in (("v(ckp_s)", "i(vckp)"), ("v(ckn_s)", "i(vckn)")):
-        high = wave[source] > vdd / 2
-        clock += vdd * mean(time, np.where(high, np.maximum(-wave[branch], 0.0), 0.0), start, stop)
-        clock_net -= mean(time, wave[source] * wave[branch], start, stop)
-    out["clock_net_mw"] = 1e3 * clock_net
-    out["clock_mw"] = 1e3 * clock
+    out["clock_mw"] = 1e3 * clock_power(time, [wave["i(vckp)"], wave["i(vckn)"]], vdd, 2 * params["fs"],
+                                        start, stop)
+    out["clock_net_mw"] = -1e3 * sum(mean(time, wave[source] * wave[branch], start, stop)
+                                     for source, branch in (("v(ckp_s)", "i(vckp)"), ("v(ckn_s)", "i(vckn)")))
 
     works = (
         toggled

@@ -156,6 +156,21 @@ def mean(time, values, start, stop):
     return np.trapezoid(clipped, clipped_time) / (stop - start)
 
 
+def positive_mean(time, values, start, stop):
+    """Time average over the window of the positive part of values, taken as linear between
+    the points: a step that crosses zero counts only its positive side."""
+    clipped_time, clipped = window(time, values, start, stop)
+    left, right = clipped[:-1], clipped[1:]
+    step = np.diff(clipped_time)
+    both = (left > 0) & (right > 0)
+    area = np.sum(step[both] * (left[both] + right[both]) / 2)
+    rise = (left <= 0) & (right > 0)
+    area += np.sum(step[rise] * right[rise] ** 2 / (right[rise] - left[rise]) / 2)
+    fall = (left > 0) & (right <= 0)
+    area += np.sum(step[fall] * left[fall] ** 2 / (left[fall] - right[fall]) / 2)
+    return float(area) / (stop - start)
+
+
 def db20(ratio):
     return 20.0 * math.log10(ratio)
 

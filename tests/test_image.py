@@ -24,14 +24,16 @@ def outputs(i_phasor, q_phasor, points=20001):
             "v(oqp)": 0.3 + q_diff / 2, "v(oqn)": 0.3 - q_diff / 2}
 
 
-def pair(gain=16.0, g=1.03, p_deg=2.0):
-    """A receiver with Q gain g and phase error p: I = a, Q = g e^{jp} (-j a) on the wanted
-    tone; the image tone (the negative IF) comes out as the conjugate arrangement."""
+def pair(gain=16.0, g=1.03, p_deg=2.0, baseband_deg=0.0):
+    """A receiver with Q gain g, LO quadrature error p and baseband phase difference phi:
+    I = a, Q = g e^{j(p + phi)} (-j a) on the wanted tone. The image tone (the negative IF)
+    sees the LO error conjugated and the baseband one as it is."""
     a = gain * PARAMS["arf"] / 2
-    error = g * np.exp(1j * math.radians(p_deg))
+    phi = math.radians(baseband_deg)
+    error = g * np.exp(1j * (math.radians(p_deg) + phi))
+    mirrored = g * np.exp(1j * (math.radians(p_deg) - phi))
     wanted = outputs(a, -1j * a * error)
-    # the image at fs - IF is the wanted tone's mirror: its IF phasor sees the conjugate error
-    image_tone = outputs(a, 1j * a * np.conj(error))
+    image_tone = outputs(a, 1j * a * np.conj(mirrored))
     return wanted, image_tone
 
 
@@ -41,7 +43,6 @@ def test_direct_and_one_tone_agree_for_a_known_error():
     expected = iq.irr_db(1.0, -1j * 1.03 * np.exp(1j * math.radians(2.0)))
     assert out["irr_one_tone_db"] == pytest.approx(expected, abs=0.01)
     assert out["irr_direct_db"] == pytest.approx(expected, abs=0.01)
-    assert out["irr_agree_db"] < 0.01
     # 3% and 2 degrees: 32.7 dB by the design review's arithmetic
     assert expected == pytest.approx(32.7, abs=0.2)
 
@@ -56,14 +57,27 @@ def test_swapping_i_and_q_swaps_wanted_and_image():
     assert swapped["irr_one_tone_db"] == pytest.approx(-straight["irr_one_tone_db"], abs=1e-6)
 
 
-def test_a_leaky_image_run_shows_as_disagreement():
+def test_a_leaky_image_run_lowers_the_direct_ratio():
     wanted, _ = pair()
     # twice the leakage of the consistent case
     _, consistent = pair()
     w2, m2 = image.output_sequences(consistent, 2e6, 0.9e-6, 1.4e-6)
     leaky = outputs(m2 + 2 * w2, 1j * (m2 - 2 * w2))
     out = image.figures(wanted, leaky, PARAMS)
-    assert out["irr_agree_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert out["irr_one_tone_db"] - out["irr_direct_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def irr_of(gain, phase_deg):
+    cosine = math.cos(math.radians(phase_deg))
+    return 10 * math.log10((1 + 2 * gain * cosine + gain ** 2) / (1 - 2 * gain * cosine + gain ** 2))
+
+
+@pytest.mark.parametrize("lo_deg, baseband_deg", [(1.0, 2.0), (1.0, -2.0)])
+def test_lo_and_baseband_errors_add_in_one_figure_and_cancel_in_the_other(lo_deg, baseband_deg):
+    wanted, image_tone = pair(g=1.01, p_deg=lo_deg, baseband_deg=baseband_deg)
+    out = image.figures(wanted, image_tone, PARAMS)
+    assert out["irr_one_tone_db"] == pytest.approx(irr_of(1.01, lo_deg + baseband_deg), abs=0.01)
+    assert out["irr_direct_db"] == pytest.approx(irr_of(1.01, lo_deg - baseband_deg), abs=0.01)
 
 
 def test_unsettled_image_run_fails():
@@ -81,8 +95,14 @@ def test_truncated_run_fails():
         image.figures(wanted, {k: v[keep] for k, v in image_tone.items()}, PARAMS)
 
 
-def test_image_script_fails_without_its_files(tmp_path):
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, "-m", "measure.image"], cwd=ROOT, env=env,
+def test_image_figures_fail_without_their_files(tmp_path):
+    with pytest.raises(WaveformError):
+        image.folder_figures(str(tmp_path))
+
+
+def test_image_bench_fails_without_its_environment(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env["SIGNOFF_DIR"] = str(tmp_path)
+    result = subprocess.run([sys.executable, "-m", "model.image"], cwd=ROOT, env=env,
                             capture_output=True, text=True)
     assert result.returncode != 0 and "=" not in result.stdout

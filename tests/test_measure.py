@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure import iq, lo, rx
-from measure.wave import WaveformError, fit, read, read_params, tone, window
+from measure.wave import WaveformError, fit, positive_mean, read, read_params, tone, window
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -190,7 +190,7 @@ PARAMS = {"vdd": 1.5, "fs": 402e6, "fw": 404e6, "fi": 400e6, "fb": 422e6, "arf_w
           "arf_b": 2e-3, "tsettle": 0.4e-6, "twin": 0.5e-6, "von": 0.6}
 
 
-def synthetic_rx(gain=16.0, q_ratio=1.02, q_lag=88.0, blocker_gain=0.8, leak_v=1e-3):
+def synthetic_rx(gain=16.0, q_ratio=1.02, q_lag=88.0, blocker_gain=0.8, leak_v=1e-3, port_ohm=80.0 - 30.0j):
     p = PARAMS
     start, stop = p["tsettle"], p["tsettle"] + p["twin"]
     time = np.linspace(start - 1e-9, stop + 1e-9, 400001)
@@ -207,7 +207,14 @@ def synthetic_rx(gain=16.0, q_ratio=1.02, q_lag=88.0, blocker_gain=0.8, leak_v=1
         wave[f"v(o{name}n)"] = 0.3 - diff / 2
         wave[f"v(xdut.b{name}p)"] = 0.3 + 0 * time
         wave[f"v(xdut.b{name}n)"] = 0.3 + 0 * time
-    port = leak_v * np.cos(2 * math.pi * p["fs"] * time)
+    # the source: wanted tone and blocker; the port: the wanted tone across port_ohm, and fs
+    source = p["arf_w"] * np.cos(angle + 2 * math.pi * p["fs"] * time) \
+        + p["arf_b"] * np.cos(blocker_angle + 2 * math.pi * p["fs"] * time)
+    divider = port_ohm / (port_ohm + 100.0)
+    port = np.real(p["arf_w"] * divider * np.exp(1j * (angle + 2 * math.pi * p["fs"] * time))) \
+        + leak_v * np.cos(2 * math.pi * p["fs"] * time)
+    wave["v(srcp)"] = source / 2
+    wave["v(srcn)"] = -source / 2
     wave["v(rfp)"] = 0.3 + port / 2
     wave["v(rfn)"] = 0.3 - port / 2
     wave["i(vvdd)"] = -2e-3 + 0 * time
@@ -238,6 +245,23 @@ def test_rx_figures_with_known_answers():
         assert out[f"lo{k}_duty"] == pytest.approx(0.25 - 40e-12 * 402e6, abs=1e-4)
     assert out["overlap_ps"] == 0.0
     assert out["cm_out_i"] == pytest.approx(0.3, abs=1e-6)
+    # 80 - 30j ohm on 100 ohm
+    gamma = abs((80 - 30j - 100) / (80 - 30j + 100))
+    assert out["s11_db"] == pytest.approx(20 * math.log10(gamma), abs=0.01)
+    assert out["zin_re"] == pytest.approx(80, rel=1e-3)
+    assert out["zin_im"] == pytest.approx(-30, rel=1e-3)
+
+
+def test_rx_s11_of_matched_and_open_ports():
+    matched = rx.figures(synthetic_rx(port_ohm=100.0 + 1.0j), PARAMS)
+    assert matched["s11_db"] < -40
+    high = rx.figures(synthetic_rx(port_ohm=1e4), PARAMS)
+    assert high["s11_db"] == pytest.approx(20 * math.log10(9900 / 10100), abs=0.01)
+
+
+def test_rx_s11_refuses_a_source_that_is_not_the_decks():
+    with pytest.raises(WaveformError, match="source tone"):
+        rx.figures(synthetic_rx(), dict(PARAMS, arf_w=3e-3))
 
 
 def test_rx_swapped_i_and_q_swaps_wanted_and_image():
@@ -344,7 +368,7 @@ def test_rx_drift_is_judged_on_q_too():
         rx.figures(wave, PARAMS)
 
 
-def test_rx_clock_power_counts_charge_drawn_while_high():
+def test_rx_clock_power_counts_only_charge_drawn():
     wave = synthetic_rx()
     # the pin pushes as much charge back as it drew, while the source is still high:
     # no net energy, yet a driver that keeps none of it back spends the charge drawn
@@ -356,6 +380,55 @@ def test_rx_clock_power_counts_charge_drawn_while_high():
     assert abs(out["clock_net_mw"]) < 0.005
     # 0.2 mA for half of the high time, on each pin: 1.5 V x 0.2 mA x 1/4 x 2
     assert out["clock_mw"] == pytest.approx(0.15, rel=0.03)
+
+
+def rc_clock(vdd, frequency, edge, ohm, farad, start, stop, step=0.1e-12, duty=0.5):
+    """A trapezoid clock source with linear edges into R and C to ground, solved exactly for
+    each linear piece. Returns the time, the source voltage and its branch current, which
+    flows into the + terminal as ngspice counts it."""
+    time = np.arange(start, stop + step / 2, step)
+    period = 1 / frequency
+    phase = np.mod(time, period)
+    high = duty * period - edge
+    source = vdd * np.clip(np.minimum(phase / edge, (high + 2 * edge - phase) / edge), 0, 1)
+    tau = ohm * farad
+    decay = math.exp(-step / tau)
+    cap = np.zeros_like(time)
+    for k in range(1, len(time)):
+        slope = (source[k] - source[k - 1]) / step
+        cap[k] = source[k] - tau * slope + (cap[k - 1] - source[k - 1] + tau * slope) * decay
+    return time, source, -(source - cap) / ohm
+
+
+def test_clock_power_of_an_rc_load_with_finite_edges_is_c_v2_f():
+    # 200 fF through 50 ohm, 60 ps edges at 804 MHz: each cycle draws C VDD from the
+    # source, so VDD times the charge is C VDD^2 f, though half of it flows below VDD/2
+    vdd, frequency, farad = 1.5, 804e6, 200e-15
+    cycles = 6
+    time, source, branch = rc_clock(vdd, frequency, 60e-12, 50.0, farad, 0.0, (cycles + 2) / frequency)
+    start, stop = 1 / frequency, (cycles + 1) / frequency
+    power = rx.clock_power(time, [branch], vdd, frequency, start, stop)
+    assert power == pytest.approx(farad * vdd ** 2 * frequency, rel=2e-3)
+    # counted only while the source is above VDD/2, the charge falls well short
+    while_high = vdd * positive_mean(time, np.where(source > vdd / 2, -branch, 0.0), start, stop)
+    assert while_high < 0.8 * power
+    # at a duty of 40% the same charge flows
+    time, source, branch = rc_clock(vdd, frequency, 60e-12, 50.0, farad, 0.0, (cycles + 2) / frequency, duty=0.4)
+    assert rx.clock_power(time, [branch], vdd, frequency, start, stop) == pytest.approx(power, rel=2e-3)
+
+
+def test_clock_power_needs_whole_cycles():
+    time, _, branch = rc_clock(1.5, 804e6, 60e-12, 50.0, 200e-15, 0.0, 8 / 804e6)
+    with pytest.raises(WaveformError):
+        rx.clock_power(time, [branch], 1.5, 804e6, 1 / 804e6, 6.5 / 804e6)
+
+
+def test_positive_mean_counts_the_positive_side_of_each_step():
+    # a triangle from -1 to 1 and back: the positive part averages 1/4, exactly on two points a side
+    time = np.array([0.0, 1.0, 2.0])
+    assert positive_mean(time, np.array([-1.0, 1.0, -1.0]), 0.0, 2.0) == pytest.approx(0.25)
+    assert positive_mean(time, np.array([1.0, 1.0, 1.0]), 0.0, 2.0) == pytest.approx(1.0)
+    assert positive_mean(time, np.array([-1.0, -2.0, -1.0]), 0.0, 2.0) == 0.0
 
 
 def test_rx_common_mode_at_the_port():

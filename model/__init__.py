@@ -1,0 +1,1 @@
+"""Harmonic transfer function model of the CUNIQ receiver."""

@@ -1,0 +1,67 @@
+"""The whole receiver's own transient for the model bench: the rx deck at the same corner.
+
+The model bench shares no result with the rx bench, so it runs the rx deck itself, through
+the corner's header and netlist, and measures it with the rx bench's measurement code.
+"""
+
+import os
+import re
+import subprocess
+
+from measure import rx
+from measure.wave import read, read_params
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+
+
+class SimulationError(Exception):
+    """ngspice failed or left no result."""
+
+
+def expand(path, root=ROOT):
+    """The deck's text with every `.include $ROOT/...` file written in, itself expanded,
+    since ngspice outside signoff knows no $ROOT."""
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            match = INCLUDE.match(line.strip())
+            lines.append(expand(os.path.join(root, match.group(1)), root) if match else line)
+    if lines and not lines[-1].endswith("\n"):
+        lines[-1] += "\n"
+    return "".join(lines)
+
+
+def run_ngspice(deck, folder, name, timeout):
+    """Run one batch ngspice deck in `folder`; fails on any error or a missing end."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as output:
+        try:
+            finished = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=output,
+                                      stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{path}: ngspice did not finish in {timeout} s") from None
+    with open(log) as handle:
+        text = handle.read()
+    if finished.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE | re.IGNORECASE):
+        raise SimulationError(f"{path}: ngspice failed, see {log}")
+    return text
+
+
+def bench_run(name, folder, header, netlist, timeout=1800):
+    """A bench deck of benches/ at the corner of `header`, run in `folder`."""
+    body = expand(os.path.join(ROOT, "benches", f"{name}.sp"))
+    title, rest = body.split("\n", 1)
+    deck = f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+    run_ngspice(deck, folder, name, timeout)
+
+
+def receiver_run(folder, header, netlist):
+    """The rx deck at the corner of `header`; returns the rx bench's figures."""
+    bench_run("rx", folder, header, netlist)
+    params = read_params(os.path.join(folder, "rx_params.txt"), rx.PARAMS)
+    return rx.figures(read(os.path.join(folder, "rx.dat"), rx.COLUMNS), params)
