@@ -11,14 +11,15 @@ class WaveformError(Exception):
     """A waveform file is missing, garbled or does not cover what is asked of it."""
 
 
-def read(path, names):
+def read(path, names, scales=("time",)):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of arrays keyed by the requested column names, plus 'time'.
+    Returns a dict of arrays keyed by the requested column names, plus the scale (the
+    first column, which must be one of `scales` and rise) under its own name.
     """
     if not os.path.isfile(path):
         raise WaveformError(f"{path}: no such file")
-    with open(path) as handle:
+    with open(path, errors="replace") as handle:
         header = handle.readline().split()
         rows = []
         for number, line in enumerate(handle, start=2):
@@ -31,19 +32,19 @@ def read(path, names):
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise WaveformError(f"{path}:{number}: not a number: {line.strip()}") from None
-    if not header or header[0] != "time":
-        raise WaveformError(f"{path}: the first column is not time")
+    if not header or header[0] not in scales:
+        raise WaveformError(f"{path}: the first column is not {' or '.join(scales)}")
     if len(rows) < 2:
         raise WaveformError(f"{path}: {len(rows)} data rows")
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise WaveformError(f"{path}: a value is not finite")
-    time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
-    columns = {"time": time}
+    scale = table[:, 0]
+    if np.any(np.diff(scale) <= 0):
+        raise WaveformError(f"{path}: {header[0]} does not increase")
+    columns = {header[0]: scale}
     for name in names:
-        if name not in header:
+        if name not in header[1:]:
             raise WaveformError(f"{path}: no column {name} (has {' '.join(header)})")
         columns[name] = table[:, header.index(name)]
     return columns
@@ -177,8 +178,9 @@ def db20(ratio):
 
 def post_main(label, compute, errors=(WaveformError, ValueError)):
     """Entry of a bench's post script: compute(folder) reads what the deck wrote in
-    $SIGNOFF_DIR and returns its figures, printed as 'name = value'. An error prints
-    nothing on stdout and exits non-zero, so the run gives no figure."""
+    $SIGNOFF_DIR and returns its figures, printed as 'name = value'. An error, or a figure
+    that is not finite, prints nothing on stdout and exits non-zero, so the run gives no
+    figure."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print(f"{label}: SIGNOFF_DIR is not set", file=sys.stderr)
@@ -188,6 +190,10 @@ def post_main(label, compute, errors=(WaveformError, ValueError)):
     except errors as error:
         print(f"{label}: {error}", file=sys.stderr)
         return 1
+    for name, value in result.items():
+        if not math.isfinite(value):
+            print(f"{label}: {name} is not finite", file=sys.stderr)
+            return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from measure.wave import WaveformError
+from measure.wave import WaveformError, post_main
 
 from . import blocks as block_runs
 from . import clock, montecarlo, noise
@@ -83,39 +83,35 @@ def statistics(receiver, parameters):
     return out
 
 
+ERRORS = (ParameterError, block_runs.BlockError, SimulationError, WaveformError, ValueError, KeyError, TypeError)
+
+
+def compute(folder):
+    env, seed = environment()
+    sample = bool(seed)
+    parameters = block_runs.run(os.path.join(folder, "blocks"), env["header"], env["netlist"],
+                                env["vdd"], env["temp"], env["corner"],
+                                seeds=() if sample else block_runs.SEEDS)
+    receiver, out = model_figures(parameters)
+    if sample:
+        out["model_leak_dbm"] = corner_figures(receiver)["leak_dbm"]
+        return out
+    out.update(statistics(receiver, parameters))
+    with_offset = receiver.copy()
+    with_offset.tia = [receiver.tia[0].scaled(1.0, 1.0, 1e-3), receiver.tia[1].scaled(1.0, 1.0, 0.0)]
+    out["port_per_tia_offset"] = port_offset_ratio(with_offset)
+    transistors = receiver_run(os.path.join(folder, "rx"), env["header"], env["netlist"])
+    out["cg_tr_db"] = transistors["cg_db"]
+    out["irr_tr_db"] = transistors["irr_db"]
+    out["blocker_tr_db"] = transistors["blocker_db"]
+    out["s11_tr_db"] = transistors["s11_db"]
+    out["drift_tr_pct"] = max(transistors["drift_i_pct"], transistors["drift_q_pct"])
+    out["cg_error_db"] = abs(out["model_cg_db"] - out["cg_tr_db"])
+    return out
+
+
 def main():
-    os.environ.setdefault("OMP_NUM_THREADS", "1")
-    try:
-        env, seed = environment()
-        folder = env["dir"]
-        sample = bool(seed)
-        parameters = block_runs.run(os.path.join(folder, "blocks"), env["header"], env["netlist"],
-                                    env["vdd"], env["temp"], env["corner"],
-                                    seeds=() if sample else block_runs.SEEDS)
-        receiver, out = model_figures(parameters)
-        if sample:
-            out["model_leak_dbm"] = corner_figures(receiver)["leak_dbm"]
-        else:
-            out.update(statistics(receiver, parameters))
-            ideal = receiver.copy()
-            ideal.tia = [receiver.tia[0].scaled(1.0, 1.0, 1e-3), receiver.tia[1].scaled(1.0, 1.0, 0.0)]
-            out["port_per_tia_offset"] = port_offset_ratio(ideal)
-            transistors = receiver_run(os.path.join(folder, "rx"), env["header"], env["netlist"])
-            out["cg_tr_db"] = transistors["cg_db"]
-            out["irr_tr_db"] = transistors["irr_db"]
-            out["blocker_tr_db"] = transistors["blocker_db"]
-            out["drift_tr_pct"] = max(transistors["drift_i_pct"], transistors["drift_q_pct"])
-            out["cg_error_db"] = abs(out["model_cg_db"] - out["cg_tr_db"])
-    except (ParameterError, block_runs.BlockError, SimulationError, WaveformError, ValueError, KeyError,
-            TypeError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    for name, value in out.items():
-        if not math.isfinite(value):
-            print(f"model: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("model", compute, ERRORS)
 
 
 if __name__ == "__main__":

@@ -68,6 +68,8 @@ import sys
 
 import numpy as np
 
+from measure.wave import WaveformError, read
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
 
@@ -134,33 +136,12 @@ def read_echoes(path, names):
 
 def read_table(path, names):
     """A wrdata file (wr_singlescale, wr_vecnames): the scale column and the named ones."""
-    if not os.path.isfile(path):
-        raise BlockError(f"{path}: no such file")
-    with open(path, errors="replace") as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise BlockError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise BlockError(f"{path}:{number}: not a number: {line.strip()}") from None
-    if len(rows) < 2:
-        raise BlockError(f"{path}: {len(rows)} data rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise BlockError(f"{path}: a value is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise BlockError(f"{path}: the scale does not increase")
-    columns = {"scale": table[:, 0]}
-    for name in names:
-        if name not in header[1:]:
-            raise BlockError(f"{path}: no column {name}")
-        columns[name] = table[:, header.index(name)]
+    try:
+        columns = read(path, names, scales=("time", "frequency"))
+    except WaveformError as error:
+        raise BlockError(str(error)) from None
+    scale = next(iter(columns))
+    columns["scale"] = columns.pop(scale)
     return columns
 
 

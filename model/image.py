@@ -13,13 +13,13 @@ import os
 import sys
 
 from measure import image
-from measure.wave import WaveformError, read_params
+from measure.wave import post_main, read_params
 
 from . import blocks as block_runs
-from .bench import environment
+from .bench import ERRORS, environment
 from .figures import direct_irr_db, one_tone_irr_db, tone_pair
-from .receiver import ParameterError, from_blocks
-from .transient import SimulationError, bench_run
+from .receiver import from_blocks
+from .transient import bench_run
 
 
 def leakage_error_dbc(model_db, transistors_db):
@@ -34,33 +34,26 @@ def leakage_error_dbc(model_db, transistors_db):
     return 20 * math.log10(max(difference, 1e-10))
 
 
+def compute(folder):
+    env, _ = environment()
+    transistors = os.path.join(folder, "image")
+    bench_run("image", transistors, env["header"], env["netlist"])
+    out = image.folder_figures(transistors)
+    params = read_params(os.path.join(transistors, "image_params.txt"), image.PARAMS)
+    parameters = block_runs.run(os.path.join(folder, "blocks"), env["header"], env["netlist"],
+                                env["vdd"], env["temp"], env["corner"], seeds=())
+    wanted, mirrored = tone_pair(from_blocks(parameters), params["fw"] - params["fs"])
+    out["model_irr_db"] = one_tone_irr_db(wanted)
+    out["model_irr_direct_db"] = direct_irr_db(wanted, mirrored)
+    out["model_one_tone_error_db"] = abs(out["model_irr_db"] - out["irr_one_tone_db"])
+    out["model_direct_error_db"] = abs(out["model_irr_direct_db"] - out["irr_direct_db"])
+    out["model_one_tone_error_dbc"] = leakage_error_dbc(out["model_irr_db"], out["irr_one_tone_db"])
+    out["model_direct_error_dbc"] = leakage_error_dbc(out["model_irr_direct_db"], out["irr_direct_db"])
+    return out
+
+
 def main():
-    os.environ.setdefault("OMP_NUM_THREADS", "1")
-    try:
-        env, _ = environment()
-        folder = env["dir"]
-        transistors = os.path.join(folder, "image")
-        bench_run("image", transistors, env["header"], env["netlist"])
-        out = image.folder_figures(transistors)
-        params = read_params(os.path.join(transistors, "image_params.txt"), image.PARAMS)
-        parameters = block_runs.run(os.path.join(folder, "blocks"), env["header"], env["netlist"],
-                                    env["vdd"], env["temp"], env["corner"], seeds=())
-        wanted, mirrored = tone_pair(from_blocks(parameters), params["fw"] - params["fs"])
-        out["model_irr_db"] = one_tone_irr_db(wanted)
-        out["model_irr_direct_db"] = direct_irr_db(wanted, mirrored)
-        out["model_one_tone_error_db"] = abs(out["model_irr_db"] - out["irr_one_tone_db"])
-        out["model_direct_error_db"] = abs(out["model_irr_direct_db"] - out["irr_direct_db"])
-        out["model_one_tone_error_dbc"] = leakage_error_dbc(out["model_irr_db"], out["irr_one_tone_db"])
-        out["model_direct_error_dbc"] = leakage_error_dbc(out["model_irr_direct_db"], out["irr_direct_db"])
-    except (ParameterError, block_runs.BlockError, SimulationError, WaveformError, ValueError, KeyError) as error:
-        print(f"image: {error}", file=sys.stderr)
-        return 1
-    for name, value in out.items():
-        if not math.isfinite(value):
-            print(f"image: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("image", compute, ERRORS)
 
 
 if __name__ == "__main__":

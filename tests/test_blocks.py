@@ -201,7 +201,7 @@ def tia_files(folder, spot_freqs=(2e6, 11e6, 20e6), vicm=0.302):
             h = -1000 / (1 + 1j * grid / 1e5)
             write_table(folder / name, ["frequency", "yin_re", "yin_im", "h_re", "h_im"],
                         [grid, y.real, y.imag, h.real, h.imag])
-    lines = [f"vos_i = 1e-4", "vos_q = -2e-4", f"vicm_i = {vicm}", f"vicm_q = {vicm}",
+    lines = ["vos_i = 1e-4", "vos_q = -2e-4", f"vicm_i = {vicm}", f"vicm_q = {vicm}",
              "vocm_i = 0.301", "vocm_q = 0.301", "tia_done = 1"]
     (folder / "tia.log").write_text("\n".join(lines) + "\n")
 
