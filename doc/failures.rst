@@ -85,6 +85,15 @@ A late divider voided the lo run instead of failing it
    LO1 rise found nothing, and the whole run was voided. The lo bench counts LO1 rises
    with vector arithmetic, so a broken divider gives a failing figure.
 
+A void lo run at ss under the divider fault (open)
+   The lo bench now ends at 22.7 ns and measures four fs periods from 12.5 ns, at a 4 ps
+   step. With the planted divider fault (its reset no longer sets the state) the run at
+   ss finds no pulses in that window, and its measures give no value instead of a failing
+   figure; ``lo_reset_hold`` still fails on the values at tt and ff (-0.61 VDD at ff) in
+   the ``.ci/run`` on commit a9eb3c2. The hold and start figures should be counted
+   without measures, as ``lo_order`` already does, so that a late divider fails at every
+   corner.
+
 TIA
 ---
 
@@ -382,6 +391,27 @@ Independent TIA draws overstated the I/Q error
    feedback network. The draws now give the Q TIA its admittance and transimpedance
    against the I TIA's (1.4% and 0.15% sigma at tt), and each seed's common move of the
    switches and pulses is taken out; the model's gain-error sigma at ss is 0.82%.
+
+Block decks drew other devices than the rx run
+   Mismatch draws in ngspice go by the order of the devices in the netlist. The first
+   block decks held only their block, so in mismatch sample k they drew other numbers
+   than the rx run of sample k, and the model's sample could not be set against the
+   transistors'. Each deck now places the whole receiver before any other kit device. In
+   ss samples 1 to 4 the model then read the one-tone figure within 0.2 to 1.0 dB of the
+   rx run (48.1 against 47.8 dB, 44.0 against 45.0, 42.8 against 43.0) except sample 3
+   (58.3 against 64.4, both far above the limit), and leakage within 1 dB (model at ss
+   with 4 samples and the rx settling study, scratch runs). Each nominal corner's decks
+   take about 100 s of processor time instead of 52.
+
+Model against transistors compared in dB near 60 dB
+   The first check of the model's direct ratio against the image bench held the two
+   figures within 3 dB. In ss sample 1 the transistors read 60.9 dB and the model 76.6
+   dB, while sample 2 read 55.1 against 53.7 dB (image bench at ss, 2 samples, a scratch
+   run). Near 60 dB both images sit a thousand times below the wanted tone, where the
+   transient's own tolerance lies (without mismatch at tt the two transistor figures
+   differ by 2.5 dB there). The row now holds the difference of the two image-to-wanted
+   ratios at least 20 dB under the 30 dB limit (-50 dBc); those runs read -62.5 and
+   -70.2 dBc. The difference in dB is still printed.
 
 Block decks aborted at ff outside sign-off
    At ff, 70 C one divider device (w 6, nf 2) has a negative mobility in the kit's
