@@ -11,11 +11,9 @@ import math
 import numpy as np
 
 from measure import iq
-from measure.rx import sequences
+from measure.rx import reflection, sequences
 
-from .htf import solve_offsets, solve_tone
-
-HARMONICS = 24
+from .htf import HARMONICS, solve_offsets, solve_tone
 
 
 def tone_pair(receiver, offset_hz, harmonics=HARMONICS):
@@ -47,9 +45,8 @@ def port_impedance(solution):
     return voltage / current
 
 
-def s11_db(solution, reference=100.0):
-    impedance = port_impedance(solution)
-    return 20 * math.log10(abs((impedance - reference) / (impedance + reference)))
+def s11_db(solution):
+    return 20 * math.log10(abs(reflection(port_impedance(solution))))
 
 
 def leakage_dbm(receiver, harmonics=HARMONICS):

@@ -33,6 +33,10 @@ P_k[n - m]. Solving one linear system gives every node at every harmonic.
 
 import numpy as np
 
+# harmonics each side of w0: with the gates' edges and the RF node's capacitance, 40 read
+# gain within 0.02 dB of 80 (tests/test_model.py)
+HARMONICS = 40
+
 # paths in the order they conduct: baseband pair (0 = I, 1 = Q) and sign on the RF port
 PAIR = np.array([0, 1, 0, 1])
 SIGN = np.array([1.0, -1.0, -1.0, 1.0])

@@ -12,7 +12,7 @@ import math
 import numpy as np
 from numba import njit
 
-from .htf import PAIR, SIGN
+from .htf import HARMONICS, PAIR, SIGN
 from .receiver import SWITCHES, ParameterError, gate_timing, number
 
 DRAW_SEED = 16
@@ -165,7 +165,7 @@ def draw_errors(sigmas, count, seed=DRAW_SEED):
     return d_ron, d_width, d_centre, y_factor, h_factor, offsets
 
 
-def run(receiver, r_switch, errors, offset_hz=2e6, harmonics=40, duty_error=0.0, skew=0.0):
+def run(receiver, r_switch, errors, offset_hz=2e6, harmonics=HARMONICS, duty_error=0.0, skew=0.0):
     """Image rejection (one-tone and direct), leakage, gain and phase error of every draw.
 
     r_switch holds the eight switch resistances in the order 1p 1n 2p 2n 3p 3n 4p 4n; the

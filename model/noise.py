@@ -18,12 +18,12 @@ import math
 
 import numpy as np
 
-from .htf import PAIR, SIGN, system
+from .htf import HARMONICS, PAIR, SIGN, system
 
 BOLTZMANN = 1.380649e-23
 
 
-def noise_factor(receiver, tia_output_psd, temperature_c, offset_hz=2e6, harmonics=40):
+def noise_factor(receiver, tia_output_psd, temperature_c, offset_hz=2e6, harmonics=HARMONICS):
     """Noise factor of the wanted sequence and its parts, one-sided densities in V^2/Hz.
 
     tia_output_psd holds the I and Q TIAs' own output noise densities at the IF.
@@ -64,6 +64,6 @@ def noise_factor(receiver, tia_output_psd, temperature_c, offset_hz=2e6, harmoni
     return total / parts["source_wanted"], {name: value / total for name, value in parts.items()}
 
 
-def noise_figure_db(receiver, tia_output_psd, temperature_c, offset_hz=2e6, harmonics=40):
+def noise_figure_db(receiver, tia_output_psd, temperature_c, offset_hz=2e6, harmonics=HARMONICS):
     factor, parts = noise_factor(receiver, tia_output_psd, temperature_c, offset_hz, harmonics)
     return 10 * math.log10(factor), parts
