@@ -43,7 +43,7 @@ def figures(wanted_run, image_run, params):
 
 
 def folder_figures(folder):
-    """The figures of the two runs that the image deck wrote in `folder`."""
+    """The deck's parameters and the figures of the two runs that it wrote in `folder`."""
     params = read_params(os.path.join(folder, "image_params.txt"), PARAMS)
     runs = [read(os.path.join(folder, name), OUTPUTS) for name in RUNS]
-    return figures(*runs, params)
+    return params, figures(*runs, params)

@@ -94,7 +94,10 @@ def compute(folder):
                                 seeds=() if sample else block_runs.SEEDS)
     receiver, out = model_figures(parameters)
     if sample:
-        out["model_leak_dbm"] = corner_figures(receiver)["leak_dbm"]
+        # a sample's offsets put a tone at fs; model_figures leaves out only a leakage of
+        # exactly nothing
+        if "model_leak_dbm" not in out:
+            raise ValueError("the sample's leakage at fs is not finite")
         return out
     out.update(statistics(receiver, parameters))
     with_offset = receiver.copy()

@@ -13,7 +13,7 @@ import os
 import sys
 
 from measure import image
-from measure.wave import post_main, read_params
+from measure.wave import post_main
 
 from . import blocks as block_runs
 from .bench import ERRORS, environment
@@ -38,8 +38,7 @@ def compute(folder):
     env, _ = environment()
     transistors = os.path.join(folder, "image")
     bench_run("image", transistors, env["header"], env["netlist"])
-    out = image.folder_figures(transistors)
-    params = read_params(os.path.join(transistors, "image_params.txt"), image.PARAMS)
+    params, out = image.folder_figures(transistors)
     parameters = block_runs.run(os.path.join(folder, "blocks"), env["header"], env["netlist"],
                                 env["vdd"], env["temp"], env["corner"], seeds=())
     wanted, mirrored = tone_pair(from_blocks(parameters), params["fw"] - params["fs"])

@@ -120,37 +120,38 @@ class Receiver:
         return other
 
 
-def number(table, *keys):
+def lookup(table, *keys):
+    """table[key0][key1]...; a missing key fails with the path that was asked for."""
     value = table
-    path = []
-    for key in keys:
-        path.append(str(key))
+    for depth, key in enumerate(keys):
         try:
             value = value[key]
         except (KeyError, IndexError, TypeError):
-            raise ParameterError(f"missing {'.'.join(path)}") from None
+            raise ParameterError(f"missing {'.'.join(map(str, keys[:depth + 1]))}") from None
+    return value
+
+
+def number(table, *keys):
+    value = lookup(table, *keys)
+    name = ".".join(map(str, keys))
     try:
         value = float(value)
     except (TypeError, ValueError):
-        raise ParameterError(f"{'.'.join(path)} is not a number") from None
+        raise ParameterError(f"{name} is not a number") from None
     if not math.isfinite(value):
-        raise ParameterError(f"{'.'.join(path)} is not finite")
+        raise ParameterError(f"{name} is not finite")
     return value
 
 
 def complex_table(table, *keys):
-    value = table
-    for key in keys:
-        try:
-            value = value[key]
-        except (KeyError, TypeError):
-            raise ParameterError(f"missing {'.'.join(map(str, keys))}") from None
+    value = lookup(table, *keys)
+    name = ".".join(map(str, keys))
     try:
         pairs = np.asarray(value, dtype=float)
     except (TypeError, ValueError):
-        raise ParameterError(f"{'.'.join(map(str, keys))} is not a table of numbers") from None
+        raise ParameterError(f"{name} is not a table of numbers") from None
     if pairs.ndim != 2 or pairs.shape[1] != 2 or not np.all(np.isfinite(pairs)):
-        raise ParameterError(f"{'.'.join(map(str, keys))} must hold finite [re, im] pairs")
+        raise ParameterError(f"{name} must hold finite [re, im] pairs")
     return pairs[:, 0] + 1j * pairs[:, 1]
 
 
