@@ -306,8 +306,8 @@ open with the sequencer and the release work that follow.
        step; lo runs half as long at a 4 ps step; S11 from one cheaper run; no crossing
        run repeats a nominal corner; the image bench checks the model on two samples.
        No locked row lost a corner or a sample.
-     - ``.ci/run`` prints the sign-off CPU time and the wall time; on commit 9eec8f0
-       they read 149.8 processor-minutes and 28.1 minutes on 8 cores (README).
+     - ``.ci/run`` prints the sign-off CPU time and the wall time; on commit 8bf9408
+       they read 148.6 processor-minutes and 28.0 minutes on 8 cores (README).
    * - 28
      - The MIM array puts the I paths on the outer columns, so edge effects land as an
        I-against-Q capacitance difference that no mismatch sample shows.

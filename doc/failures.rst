@@ -90,7 +90,7 @@ A void lo run at ss under the divider fault (open)
    step. With the planted divider fault (its reset no longer sets the state) the run at
    ss finds no pulses in that window, and its measures give no value instead of a failing
    figure; ``lo_reset_hold`` still fails on the values at tt and ff (-0.61 VDD at ff) in
-   the ``.ci/run`` on commit 9eec8f0. The hold and start figures should be counted
+   the ``.ci/run`` on commit 8bf9408. The hold and start figures should be counted
    without measures, as ``lo_order`` already does, so that a late divider fails at every
    corner.
 

@@ -4,7 +4,7 @@ I/Q error budget
 .. This file is generated: the table below is the output of
    ``python3 -m measure.iq_budget build/signoff/cuniq/spec/rx build/signoff/cuniq/spec/tia``
    run on the folders of ``signoff run signoff/cuniq.toml`` in the ``.ci/run`` on commit
-   9eec8f0 (clean clone beside the locked limits). Only this header is written by hand.
+   8bf9408 (clean clone beside the locked limits). Only this header is written by hand.
 
 The receiver's I/Q error at ss, 1.3 V, 0 C over the 16 fixed-seed mismatch samples, from
 settled windows, with the quad extracted from its layout. The budget is a sigma of at
