@@ -15,7 +15,7 @@ PYTHON ?= python3
 # the klayout module: the machine's own Python, where it is set
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: tb mc test signoff layout extract layout-png model clock-tolerance clean
+.PHONY: tb mc test signoff layout extract layout-png model clock-tolerance logic flow clean
 
 tb:
 	signoff sim $(CONFIG) $(BENCHES) -j $(JOBS) --corner $(CORNER) $(AT)
@@ -45,6 +45,13 @@ model:
 clock-tolerance:
 	signoff sim $(CONFIG) rx -j $(JOBS) --corner $(CORNER) $(AT) \
 		--at ck_duty=$(CK_DUTY) --at ck_skew=$(CK_SKEW) --samples $(SAMPLES) --out build/clock-tolerance
+
+# the sequencer: its logic bench in Icarus, and the stock OpenROAD flow
+logic:
+	$(PYTHON) benches/logic/run.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build

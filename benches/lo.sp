@@ -6,29 +6,36 @@ LO chain: div2, phasegen and the quad's final inverters at fs = 402 MHz
 * clock tolerance: ck_duty is CKP's high share of the period at VDD/2, CKN is high
 * for the rest; ck_skew delays CKN's edges against CKP's
 .param ck_duty=0.5 ck_skew=0
-* RST falls in the middle of the seventh CKP-high half period, while latch Q is opaque
-* and latch I already holds the reset state
-.param trel={1n + 6*tck + (tedge + ck_duty*tck)/2}
 .csparam ck_duty={ck_duty}
 .csparam ck_skew={ck_skew}
-.csparam trel={trel}
+
+* The power-up sequencer drives RST (benches/sequencer.inc): RST_N and EN rise at 1 ns and
+* the 24 MHz reference clock first rises at 2 ns, so the sequencer releases DIV_RST at its
+* third rise, 85.3 ns, and RST falls about 1.3 ns later. The receiver's rail and the 2fs
+* clock start toff = 77.8 ns into the run, so that RST falls in the middle of the seventh
+* CKP-high half period after the clock starts, as a bench source released it before.
+* rel_phase moves the reference clock, and with it the release, by eighths of the 2fs
+* period (design review case 25).
+.param rel_phase=0
+.param toff=77.8n
+.param seq_ton=1n
+.param seq_tclk={2n + rel_phase*tck/8}
+.csparam toff={toff}
+.csparam rel_phase={rel_phase}
+.csparam vdd_nom={vdd}
 
 * supply ramp from zero
-vsup vdd 0 pwl(0 0 0.2n 0 3.2n {vdd})
+vsup vdd 0 pwl(0 0 {toff+0.2n} 0 {toff+3.2n} {vdd})
 vss vss 0 0
 
 * differential 2fs clock, 50 ohm sources, 60 ps edges, running before the rail is up
-vckp ckp_src 0 pulse(0 {vdd} 1n {tedge} {tedge} {ck_duty*tck-tedge} {tck})
-vckn ckn_src 0 pulse(0 {vdd} {1n+ck_duty*tck+ck_skew} {tedge} {tedge} {(1-ck_duty)*tck-tedge} {tck})
+vckp ckp_src 0 pulse(0 {vdd} {toff+1n} {tedge} {tedge} {ck_duty*tck-tedge} {tck})
+vckn ckn_src 0 pulse(0 {vdd} {toff+1n+ck_duty*tck+ck_skew} {tedge} {tedge} {(1-ck_duty)*tck-tedge} {tck})
 rckp ckp_src ckp 50
 rckn ckn_src ckn 50
 
-* divider reset, held high through the ramp and released 5.6 ns after it, 1 kohm source
-vrst rst_src 0 pwl(0 0 0.2n 0 3.2n {vdd} {trel-50p} {vdd} {trel+50p} 0)
-rrst rst_src rst 1k
-
 * LO chain, with the top level's wire load estimates
-xdiv ckp ckn rst i ib q qb vdd vss div2
+xdiv ckp ckn rst_r i ib q qb vdd vss div2
 xpg ckp ckn i ib q qb lob1 lob2 lob3 lob4 vdd vss phasegen
 cw_ckp ckp vss 20f
 cw_ckn ckn vss 20f
@@ -51,22 +58,37 @@ rbin bin cm 100
 rbqp bqp cm 100
 rbqn bqn cm 100
 
-.save v(vdd) i(vsup) i(vckp) i(vckn) v(ckp) v(ckn) v(rst) v(i) v(ib) v(q) v(qb) v(xq.lo1) v(xq.lo2) v(xq.lo3) v(xq.lo4)
+* the release retimer after the chain (so that the chain's mismatch draws keep their
+* order), with the top level's wire load, and the sequencer
+xrs ckp ckn rst rst_r vdd vss rstsync
+cw_rst_r rst_r vss 10f
+.include $ROOT/benches/sequencer.inc
+
+.save v(vdd) i(vsup) i(vckp) i(vckn) v(ckp) v(ckn) v(rst) v(rst_r) v(i) v(ib) v(q) v(qb) v(xq.lo1) v(xq.lo2) v(xq.lo3) v(xq.lo4)
 .option num_threads=1
-* the window ends at 22.49 ns; a 4 ps step reads every figure as 2 ps does to 0.004% of
-* I/Q width, 0.002 VDD of crossing and 0.05 ps of divider delay, in half the time (ss
-* and ff, samples 1 to 3)
-.tran 1p 22.7n 0 4p uic
+* The logic bridges hold ngspice's truncation tolerance at 1 (xtrtol), and the step is
+* left to it up to 100 ps, so that the 78 ns before the rail comes up cost little. At tt
+* and ss nominal this read I/Q width within 0.02% of the period, crossing within 0.001 VDD
+* and divider delay within 0.5 ps of a fixed 4 ps step, in half the time.
+.option xtrtol=1
+.param tstop={toff+26.3n}
+.tran 100p {tstop} 0 100p uic
 
 .control
 set num_threads=1
+shell iverilog -g2012 -o cuniq_seq_cosim.vvp $ROOT/rtl/cuniq_seq.sv $ROOT/benches/logic/cosim_seq.sv
 run
 rusage all
 
-* window: four periods of fs from 12.54 ns, two after the divider's first Q rise;
-* edges from one period near its end
+* the release: RST through half the rail
+let vhalf_nom = vdd_nom/2
+meas tran t_release when v(rst)=$&vhalf_nom fall=1
+
+* window: four periods of fs from 6.23 ns after the release, two after the divider's first
+* Q rise; edges from one period near its end
 let tper = 2/804e6
-let t0 = 20e-9 - 3*tper
+let tck = 1/804e6
+let t0 = t_release + 3.74e-9 + 2*tck
 let t1 = t0 + 4*tper
 let tlast = t1 - 2*tper
 meas tran vdd_v avg v(vdd) from=$&t0 to=$&t1
@@ -77,8 +99,8 @@ let psup = -v(vdd)*i(vsup)*1e3
 meas tran power_mw avg psup from=$&t0 to=$&t1
 
 * clock line load, from the charge that each clock source gives over its high time
-let tck = 1/804e6
-let tckp_up = 1e-9 + 12*tck
+* the CKP high time after the window's start
+let tckp_up = toff + 1e-9 + tck*ceil((t0 - toff - 1e-9)/tck)
 let tckp_end = tckp_up + ck_duty*tck
 let tckn_up = tckp_end + ck_skew
 let tckn_end = tckn_up + (1 - ck_duty)*tck
@@ -224,8 +246,8 @@ let order = order*(abs(f_lo1 - 402) lt 4)
 echo "lo_order = $&order"
 
 * reset held with the clock running: I high and Q low over the 3 ns before the release edge
-let thold = trel - 3e-9
-let tstop = trel - 100e-12
+let thold = t_release - 3e-9
+let tstop = t_release - 100e-12
 let hold_i = v(i) - v(ib)
 let hold_q = v(qb) - v(q)
 meas tran hold_i_min min hold_i from=$&thold to=$&tstop
@@ -237,18 +259,32 @@ end
 let hold = hold/vdd_v
 echo "rst_hold_vdd = $&hold"
 
-* start after release: first Q rise, then I at the fifteenth CKN rise
-* From the reset state (I high, Q low) Q rises on the seventh CKN rise, and I is
-* high at every odd one.
-meas tran t_release when v(rst)=$&vhalf fall=1
+* start after release: first Q rise from RST's fall, then the divider against its own
+* release. The retimer lets rst_r fall just after a CKP rise: the second after RST falls,
+* or the third when RST falls within the first register's setup time of a rise, as for
+* any synchroniser. From the reset state (I high, Q low) I then falls at the next CKP rise
+* and rises at every second one, so it is high at the CKN rise after the fourth CKP rise
+* that follows rst_r's fall, at whatever phase RST fell.
 meas tran t_first when v(q)=$&vhalf rise=1 from=$&t_release
 let start = (t_first - t_release)*1e9
 echo "div_start_ns = $&start"
-meas tran t_check when v(ckn)=$&vhalf rise=15
+meas tran t_rsto when v(rst_r)=$&vhalf fall=1 from=$&t_release
+meas tran t_ckp4 when v(ckp)=$&vhalf rise=4 from=$&t_rsto
+meas tran t_check when v(ckn)=$&vhalf rise=1 from=$&t_ckp4
 meas tran vi_check find v(i) at=$&t_check
 meas tran vib_check find v(ib) at=$&t_check
 let state = (vi_check - vib_check gt vhalf) - (vib_check - vi_check gt vhalf)
 echo "div_state = $&state"
+* where RST and rst_r fell in the 2fs period, from the last CKP rise, as shares of it;
+* rst_r must fall early in CKP's high half, while latch I is transparent and latch Q
+* opaque
+meas tran t_ckp_next when v(ckp)=$&vhalf rise=1 from=$&t_release
+let release_phase = 1 - (t_ckp_next - t_release)/tck
+echo "release_phase = $&release_phase"
+let t_from = t_rsto - tck
+meas tran t_ckp_last when v(ckp)=$&vhalf rise=1 from=$&t_from
+let rsto_phase = (t_rsto - t_ckp_last)/tck
+echo "rsto_phase = $&rsto_phase"
 
 * Q lags I, and clock-to-output delay
 meas tran ti_rise when v(i)=$&vhalf rise=1 from=$&t0

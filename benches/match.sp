@@ -9,9 +9,10 @@ CUNIQ input match: S11 at the wanted tone, fs + 2 MHz, from one transient of the
 .param fs=402e6
 .param fw={fs+2e6}
 .param arf=20m
-* 0.7 us of settling: the outputs drift by at most 0.19% of this tone across the
-* window (ss); the post script refuses a window that drifts by more than 1%
-.param tsettle=0.7u twin=0.5u
+* settling: the window starts at 0.81 us, after the power-up sequencer's READY (0.80 us);
+* with a bench release at 20 ns, 0.7 us left the outputs drifting by at most 0.19% of this
+* tone across the window (ss); the post script refuses a window that drifts by more than 1%
+.param tsettle=0.81u twin=0.5u
 .param tstep=30p
 .param tedge_ck=60p
 .csparam fs={fs}
@@ -31,11 +32,14 @@ rcm cm 0 1g
 
 .save v(rfp) v(rfn) v(srcp) v(srcn) v(oip) v(oin) v(oqp) v(oqn)
 * save a little past both ends of the window
+* the logic bridges would cut the truncation tolerance to 1; the figures were set at 7
+.option xtrtol=7
 .tran {tstep} {tsettle+twin+1n} {tsettle-1n} uic
 
 .control
 set num_threads=1
 option num_threads=1
+shell iverilog -g2012 -o cuniq_seq_cosim.vvp $ROOT/rtl/cuniq_seq.sv $ROOT/benches/logic/cosim_seq.sv
 run
 rusage all
 set wr_singlescale

@@ -1,5 +1,6 @@
 * Whole receiver as the rx, image and match benches drive it: supply ramp, the bench
-* clock at 2fs through 50 ohm, the divider reset, the bias current and the output loads.
+* clock at 2fs through 50 ohm, the power-up sequencer on the divider reset, the bias
+* current and the output loads.
 * The deck sets fs and tedge_ck and connects the RF port nodes rfp and rfn.
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/cuniq.spice
@@ -18,18 +19,18 @@ vckn ckn_s 0 pulse({vdd} 0 {tdn_ck} {tedge_ck} {tedge_ck} {ck_duty*tck-tedge_ck}
 rckp ckp_s ckp 50
 rckn ckn_s ckn 50
 
-* divider reset: high with the rail, released at trst with a 200 ps edge, 1 kohm source.
-* The release falls in the middle of a CKP-high half period, a quarter clock period after
-* a CKP rise (19.93 ns), where latch I already holds the reset state and latch Q is
-* opaque: its mid-point is 20.2 ns.
-.param trst=20.1n
-vrst rst_s 0 pwl(0 0 2n 0 7n {vdd} {trst} {vdd} {trst+200p} 0)
-rrst rst_s rst 1k
+* divider reset from the power-up sequencer (benches/sequencer.inc), after the receiver:
+* RST_N and EN rise once the rail is up, at 7 ns, and the 24 MHz reference clock first
+* rises at 8 ns. The sequencer sees EN at its second rise and releases DIV_RST at the third
+* (91.3 ns, then 1 ns in the RTL, the buffer and 20 fF); READY rises 17 rises later, at
+* 0.80 us.
+.param seq_ton=7n seq_tclk=8n
 
 * bias current, switched on with the rail, and the receiver
 vibias ibs 0 pwl(0 0 2n 0 7n {vdd})
 ibias ibs ibias {ibias_ref}
 xdut ckp ckn rst rfp rfn oip oin oqp oqn ibias vdd 0 cuniq
+.include $ROOT/benches/sequencer.inc
 
 * outputs: 2 pF each, the next stage's input
 cl_oip oip 0 2p

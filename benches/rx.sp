@@ -5,11 +5,12 @@ CUNIQ whole receiver: wanted tone and blocker through the 100 ohm source
 .param fs=402e6
 .param fw={fs+2e6} fi={fs-2e6} fb={fs+20e6}
 .param arf_w=2m arf_i=0 arf_b=2m
-* 0.75 us of settling: the output common mode is up by about 0.3 us at ss, and the
-* mismatch offsets then settle with about 80 ns; the outputs drift under 1% of the
-* tone across the window in every sample (0.68% at 0.7 us in the worst of the 16 ss
-* samples; the post script refuses the window otherwise)
-.param tsettle=0.75u twin=0.5u
+* Settling: the power-up sequencer releases the divider at 92 ns and raises READY at
+* 0.80 us; the window starts at 0.81 us, and the outputs must drift under 1% of the tone
+* across it in every sample (the post script refuses the window otherwise), which is the
+* settling that READY's count stands for. The output common mode is up by about 0.3 us at
+* ss, and the mismatch offsets then settle with about 80 ns.
+.param tsettle=0.81u twin=0.5u
 * 30 ps: within 0.02 dB of gain and 0.2 dB of image rejection of a 20 ps run
 .param tstep=30p
 .param tedge_ck=60p
@@ -39,16 +40,26 @@ rsn srcn rfn 50
 rcm cm 0 1g
 
 .save v(rfp) v(rfn) v(srcp) v(srcn) v(oip) v(oin) v(oqp) v(oqn) i(vvdd) i(vibias)
-.save v(ckp_s) v(ckn_s) i(vckp) i(vckn)
+.save v(ckp_s) v(ckn_s) i(vckp) i(vckn) v(seq_ready)
 .save v(xdut.xq.lo1) v(xdut.xq.lo2) v(xdut.xq.lo3) v(xdut.xq.lo4)
 .save v(xdut.bip) v(xdut.bin) v(xdut.bqp) v(xdut.bqn)
+* the logic bridges would cut the truncation tolerance to 1; the analog figures were set
+* at ngspice's 7
+.option xtrtol=7
 .tran {tstep} {tsettle+twin+1n} {tsettle-1n} uic
 
 .control
 set num_threads=1
 option num_threads=1
+shell iverilog -g2012 -o cuniq_seq_cosim.vvp $ROOT/rtl/cuniq_seq.sv $ROOT/benches/logic/cosim_seq.sv
 run
 rusage all
+* READY high through the whole window: the figures are those that READY vouches for
+let vhalf_ready = vdd/2
+let tend_ready = tsettle + twin
+meas tran ready_min min v(seq_ready) from=$&tsettle to=$&tend_ready
+let ready_held = ready_min gt vhalf_ready
+echo "ready_held = $&ready_held"
 set wr_singlescale
 set wr_vecnames
 * 12 digits: at 1.25 us, 7 would merge time points 0.5 ps apart

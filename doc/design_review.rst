@@ -219,8 +219,8 @@ Review of the second landing
 One reviewer read the landed netlists, benches, measurement code, the layout script and a
 CI run, reran the lo bench with a clock off its ideal shape and one TIA sample at 70 C,
 reran the rx bench at ss with a 1% clock duty error, and released the divider's reset at
-eight phases of the clock. Cases 21, 25, 26 and 28 have not been worked yet; they stay
-open with the sequencer and the release work that follow.
+eight phases of the clock. Case 25 was worked with the sequencer; cases 21, 26 and 28
+have not been worked yet.
 
 .. list-table::
    :header-rows: 1
@@ -290,8 +290,15 @@ open with the sequencer and the release work that follow.
      - Released at eight phases of the clock, the divider's start state flips for
        releases while CKN is high (three of eight at ss, one at ff).
      - moderate
-     - Not worked yet; comes with the sequencer, whose release is asynchronous.
-     - None yet.
+     - ``rstsync`` between the RST pin and the divider: RST sets its output at once, and
+       two registers on CKP release it just after the second CKP rise that finds RST
+       low, early in CKP's high half, where the divider starts cleanly. RST itself now
+       comes from the sequencer through a kit buffer.
+     - lo bench with the sequencer's reference clock moved over eight phases of one
+       2fs period at ss and ff: rows ``lo_release_phase`` (state counted from the
+       retimed release), ``lo_release_phase_retimed`` (where that release falls) and
+       ``lo_release_phase_order``; ``lo_release_retimed`` over the 16 samples at tt, ss
+       and ff.
    * - 26
      - The TIA common-mode reference misses 0.30 +/- 0.03 V at the supply and temperature
        crossings in 6 and 3 of 16 samples.

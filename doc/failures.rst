@@ -463,6 +463,92 @@ Switch resistance with the wiring's resistance (open)
    schematic change) or heavier risers, trunk and RF bars are the way under 20 ohm with
    the wiring counted; not done yet.
 
+Power-up sequencer and its logic
+--------------------------------
+
+Flow's first run missed setup by 1.72 ns
+   The 10 ns bound on the asynchronous inputs (``set_max_delay -ignore_clock_latency``)
+   also covered EN to READY, the one combinational path. Both 4 ns port budgets counted
+   against it, and OpenSTA keeps the reference pin's clock arrival (1.3 ns at the slow
+   corner) in despite the option, which left less than the 2.4 ns that the path takes at
+   the slow corner. The bound now reaches only the registers' data and clear pins
+   (``flow/cuniq_seq/constraint.sdc``); EN to READY keeps its setup and hold checks under
+   the port budgets.
+
+Delay cells on the ports
+   Left to itself, the flow's port buffering put ``clkdlybuf4s50_1`` on every port, 4.4 ns
+   at the slow corner. ``BUFFER_PORTS_ARGS`` names ``sky130_fd_sc_hd__buf_2`` instead.
+
+The flow's scripts lost PyYAML under CI
+   CI puts its virtual environment first on PATH, and the flow's own Python scripts then
+   ran there without PyYAML. ``flow/run.py`` takes the environment's folders off the
+   flow's PATH, and ``.ci/run`` installs ``python3-yaml`` for the machine's Python.
+
+Each reference clock rise counted twice
+   With the input bridge's two thresholds at 0.5 and 1.0 V, every CLK edge passed through
+   an unknown state, and Icarus took both 0 to X and X to 1 as rising edges: the
+   sequencer released DIV_RST at 49 ns instead of 91 ns (a scratch deck of CLK, RST_N and
+   EN into d_cosim, printing the RTL's registers). The bridges now have one threshold at
+   VDD/2.
+
+Vector bits in the other order
+   d_cosim's Icarus shim takes the first node of an instance's vector as the vector's top
+   bit, so the first deck fed EN to CLK and read READY as DIV_RST; READY stood high from
+   1 ns. The instance lists its nodes from the top bit down (``benches/sequencer.inc``).
+
+Icarus can't restart inside one ngspice
+   The image deck ran the wanted tone, then ``alterparam`` and ``reset``, then the image
+   tone. With d_cosim in the circuit the second run never started (a scratch deck with a
+   ``reset`` between two runs hung until stopped). The image bench now runs the deck
+   twice, with ``image_tone`` 0 and 1, in two ngspice processes (``model/image.py``).
+
+Bridges cut the truncation tolerance
+   ngspice sets trtol to 1 whenever an XSPICE device is in the circuit (a 200 ns RC deck
+   took 407 time points with one input bridge and 277 without). The rx, image and match
+   decks, whose time step and settling were set at ngspice's trtol of 7, say
+   ``.option xtrtol=7``. The lo deck keeps 1 and lets the step grow to 100 ps: on the
+   former lo deck at tt and ss nominal (scratch copies) this read the I/Q width within
+   0.02% of the period, the crossing within 0.001 VDD and the divider delay within 0.5 ps
+   of the fixed 4 ps step, in about half the time, and the new lo run, with the 78 ns
+   before its rail comes up, took 8.5 s at tt against 9.5 s before.
+
+Divider state counted from the RST pin
+   The first release sweep counted the divider's state in CKP rises from the fall of RST
+   at the pin. At ss with ``rel_phase`` 3, RST fell 70 ps before a CKP rise, inside the
+   retimer's first register's setup time (about 130 ps at ss), which took the release at
+   the next rise: the divider started one clock period later and the count read -1,
+   although the divider started exactly as at the other phases. Any synchroniser does
+   this for an edge inside its aperture. The state is now counted from the retimed
+   release (``rst_r``), and a row holds where that release falls in the 2fs period.
+
+Output through a transmission gate too slow
+   The first ``rstsync`` drove RSTO from a NAND of flop 2's slave node: RSTO fell 385 ps
+   after the CKP rise at ss, past the 311 ps quarter period. The slave's 3 um
+   transmission gate had to charge the NAND's 14 um of gate from mb2, which dropped from
+   1.31 to 0.93 V by charge sharing. Flop 2's slave is now a clocked inverter with CKP on
+   the N next to RSTO (N 4u each): 115 ps at ss, 121 ps in the worst of four samples.
+
+CKN loaded 4 fF less than CKP
+   With the output stack's P on CKN next to RSTO, its channel hardly formed while the P
+   on mb2 was off, and CKN took 88.9 fF against CKP's 93.0 (ss). The P on CKN now sits
+   next to VDD: the two phases differ by 0.1 to 0.7 fF.
+
+Flop 1 decided too early in the period
+   A release 144 ps before a CKP rise (one of eight phases of a bench release) counted
+   only at the next rise at ss, nominal and in four samples: flop 1's setup (RST through the
+   master's gate, NOR and inverter) was over 155 ps. At 1.3 V, 0 C an ss P carries 48
+   uA/um against the N's 172, and VDD hardly exceeds Vtn plus the magnitude of Vtp, so every rising node
+   waits until its input is near a rail. A NAND in the master's feedback with an
+   inverter skewed high gave 57, 77 and 132 ps (ff, tt, ss); masters written
+   differentially or through a local rstn were slower (157 to 230 ps at ss). Flop 1
+   now runs on CKN and CKP inverted, one gate delay late at every corner: it decides
+   19 to 24 ps (ff) and 63 to 77 ps (ss) before the CKP crossing, in the nominal corners
+   and four samples of each (scratch lo decks with a bench release at eight phases).
+
+Slow set at ss
+   RSTO rose 290 ps after RST at ss through a 6u set P. The set P is 12u/4f and its
+   inverter's N 2u: 198 ps at ss, 93 ps at ff.
+
 Sign-off and CI
 ---------------
 

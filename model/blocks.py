@@ -94,7 +94,10 @@ RUN_TIMEOUT_S = 900
 LO_DV = 5e-3
 LO_TCK0 = 0.5e-9
 LO_TEDGE = 60e-12
-LO_SETTLE_PERIODS = 1.0  # fs periods from the reset release to the first window
+# fs periods from the reset release to the first window: the retimer (spice/rstsync.spice)
+# releases the divider at the second CKP rise after RST falls, and one period more lets
+# it start
+LO_SETTLE_PERIODS = 2.0
 LO_PERIODS = 2  # fs periods in each window
 LO_TMAX = 4e-12  # 2 ps moves widths by 0.04 ps, centres by none
 LO_GRID = 0.1e-12

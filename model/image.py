@@ -1,8 +1,8 @@
 """The image bench: a real image tone on the transistors against the model of the same
 mismatch sample.
 
-The image deck runs the wanted tone alone, then the image tone alone, and measure.image
-gives the one-tone and direct image rejection. The block decks of model.blocks then draw
+The image deck runs twice, with the wanted tone alone and then the image tone alone, and
+measure.image gives the one-tone and direct image rejection. The block decks of model.blocks then draw
 the same sample (they place the whole receiver first, as the image deck does), and the
 model gives both figures from them, so the direct ratio that the model holds over the
 sixteen ss samples is checked against the transistors here.
@@ -37,7 +37,9 @@ def leakage_error_dbc(model_db, transistors_db):
 def compute(folder):
     env, _ = environment()
     transistors = os.path.join(folder, "image")
-    bench_run("image", transistors, env["header"], env["netlist"])
+    for tone in (0, 1):
+        bench_run("image", transistors, env["header"], env["netlist"],
+                  params={"image_tone": tone}, run_name=f"image_{tone}")
     params, out = image.folder_figures(transistors)
     parameters = block_runs.run(os.path.join(folder, "blocks"), env["header"], env["netlist"],
                                 env["vdd"], env["temp"], env["corner"], seeds=())

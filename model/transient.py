@@ -21,12 +21,16 @@ class SimulationError(Exception):
 
 def expand(path, root=ROOT):
     """The deck's text with every `.include $ROOT/...` file written in, itself expanded,
-    since ngspice outside signoff knows no $ROOT."""
+    and $ROOT elsewhere (the RTL's compile line) spelt out, since ngspice outside signoff
+    knows no $ROOT."""
     lines = []
     with open(path) as handle:
         for line in handle:
             match = INCLUDE.match(line.strip())
-            lines.append(expand(os.path.join(root, match.group(1)), root) if match else line)
+            if match:
+                lines.append(expand(os.path.join(root, match.group(1)), root))
+            else:
+                lines.append(line.replace("$ROOT", root))
     if lines and not lines[-1].endswith("\n"):
         lines[-1] += "\n"
     return "".join(lines)
@@ -52,12 +56,24 @@ def run_ngspice(deck, folder, name, timeout):
     return text
 
 
-def bench_run(name, folder, header, netlist, timeout=1800):
-    """A bench deck of benches/ at the corner of `header`, run in `folder`."""
-    body = expand(os.path.join(ROOT, "benches", f"{name}.sp"))
+def set_params(body, params):
+    """The deck's text with each `.param NAME=VALUE` line of `params` given a new value;
+    each name must have exactly one line of its own."""
+    for name, value in params.items():
+        line = re.compile(rf"^\.param\s+{re.escape(name)}\s*=\s*\S+\s*$", re.MULTILINE)
+        body, count = line.subn(f".param {name}={value}", body)
+        if count != 1:
+            raise SimulationError(f"the deck has {count} lines '.param {name}=...', not one")
+    return body
+
+
+def bench_run(name, folder, header, netlist, timeout=1800, params=None, run_name=None):
+    """A bench deck of benches/ at the corner of `header`, run in `folder` as `run_name`
+    (the deck's name unless given), with the `.param` lines named in `params` set."""
+    body = set_params(expand(os.path.join(ROOT, "benches", f"{name}.sp")), params or {})
     title, rest = body.split("\n", 1)
     deck = f"{title}\n.include {header}\n.include {netlist}\n{rest}"
-    run_ngspice(deck, folder, name, timeout)
+    run_ngspice(deck, folder, run_name or name, timeout)
 
 
 def receiver_run(folder, header, netlist):

@@ -2,7 +2,7 @@
 .subckt cuniq CKP CKN RST RFP RFN OIP OIN OQP OQN IBIAS VDD VSS
 
 * LO chain
-xdiv CKP CKN RST i ib q qb VDD VSS div2
+xdiv CKP CKN rst_r i ib q qb VDD VSS div2
 xpg CKP CKN i ib q qb lob1 lob2 lob3 lob4 VDD VSS phasegen
 
 * balanced switch quad
@@ -13,6 +13,9 @@ xq RFP RFN bip bin bqp bqn lob1 lob2 lob3 lob4 VDD VSS quad
 xtb IBIAS vbp VDD VSS tiabias
 xti bip bin OIP OIN vbp VDD VSS tia
 xtq bqp bqn OQP OQN vbp VDD VSS tia
+* the divider's release retimed onto CKP; placed last, so that the blocks above keep
+* the order of their mismatch draws
+xrs CKP CKN RST rst_r VDD VSS rstsync
 
 * wire load estimates outside the drawn quad; the quad's own wiring is extracted
 * clock inputs to the divider and the phase generator: about 250 um of met2 each
@@ -20,6 +23,7 @@ cw_ckp CKP VSS 30f
 cw_ckn CKN VSS 30f
 * reset input: about 150 um of met1
 cw_rst RST VSS 15f
+cw_rst_r rst_r VSS 10f
 * divider outputs to phasegen: about 60 um each
 cw_i i VSS 8f
 cw_ib ib VSS 8f

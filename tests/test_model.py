@@ -276,3 +276,26 @@ def test_model_bench_fails_without_its_environment(tmp_path):
     env["SIGNOFF_DIR"] = str(tmp_path)
     result = subprocess.run([sys.executable, "-m", "model.bench"], cwd=root, env=env, capture_output=True, text=True)
     assert result.returncode != 0 and "=" not in result.stdout
+
+
+def test_deck_parameters_are_set_on_their_own_lines():
+    from model.transient import SimulationError, set_params
+    deck = "title\n.param image_tone=0\n.param arf_level=2m\n.param arf_i={arf_level*image_tone}\n"
+    out = set_params(deck, {"image_tone": 1})
+    assert ".param image_tone=1\n" in out
+    assert ".param arf_i={arf_level*image_tone}" in out
+    with pytest.raises(SimulationError):
+        set_params(deck, {"missing": 1})
+    with pytest.raises(SimulationError):
+        set_params(deck + ".param image_tone=0\n", {"image_tone": 1})
+
+
+def test_expand_spells_out_root_outside_includes(tmp_path):
+    from model.transient import expand
+    (tmp_path / "part.inc").write_text("* part\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include $ROOT/part.inc\nshell iverilog -o x $ROOT/rtl/a.sv\n")
+    text = expand(str(deck), root=str(tmp_path))
+    assert "* part\n" in text
+    assert f"shell iverilog -o x {tmp_path}/rtl/a.sv" in text
+    assert "$ROOT" not in text
