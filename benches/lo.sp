@@ -11,11 +11,12 @@ LO chain: div2, phasegen and the quad's final inverters at fs = 402 MHz
 
 * The power-up sequencer drives RST (benches/sequencer.inc): RST_N and EN rise at 1 ns and
 * the 24 MHz reference clock first rises at 2 ns, so the sequencer releases DIV_RST at its
-* third rise, 85.3 ns, and RST falls about 1.3 ns later. The receiver's rail and the 2fs
-* clock start toff = 77.8 ns into the run, so that RST falls in the middle of the seventh
-* CKP-high half period after the clock starts, as a bench source released it before.
-* rel_phase moves the reference clock, and with it the release, by eighths of the 2fs
-* period (design review case 25).
+* third rise, 85.3 ns, and RST falls about 1.4 ns later. The receiver's rail and the 2fs
+* clock start toff = 77.8 ns into the run, so that RST falls about 8.9 ns after the clock
+* starts, where a bench source released it before; its phase in the 2fs period differs
+* by corner (0.33 of the period after a CKP rise at tt, 0.57 at ss, 0.27 at ff), which the
+* retimer makes harmless. rel_phase moves the reference clock, and with it the release,
+* by eighths of the 2fs period (design review case 25).
 .param rel_phase=0
 .param toff=77.8n
 .param seq_ton=1n
@@ -67,9 +68,10 @@ cw_rst_r rst_r vss 10f
 .save v(vdd) i(vsup) i(vckp) i(vckn) v(ckp) v(ckn) v(rst) v(rst_r) v(i) v(ib) v(q) v(qb) v(xq.lo1) v(xq.lo2) v(xq.lo3) v(xq.lo4)
 .option num_threads=1
 * The logic bridges hold ngspice's truncation tolerance at 1 (xtrtol), and the step is
-* left to it up to 100 ps, so that the 78 ns before the rail comes up cost little. At tt
-* and ss nominal this read I/Q width within 0.02% of the period, crossing within 0.001 VDD
-* and divider delay within 0.5 ps of a fixed 4 ps step, in half the time.
+* left to it up to 100 ps, so that the 78 ns before the rail comes up cost little. On the
+* former 22.7 ns deck at tt and ss nominal this read I/Q width within 0.02% of the period,
+* crossing within 0.001 VDD and divider delay within 0.5 ps of a fixed 4 ps step, in about
+* half the time; this whole run takes 8.5 s at tt.
 .option xtrtol=1
 .param tstop={toff+26.3n}
 .tran 100p {tstop} 0 100p uic

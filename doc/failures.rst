@@ -482,7 +482,12 @@ Delay cells on the ports
 The flow's scripts lost PyYAML under CI
    CI puts its virtual environment first on PATH, and the flow's own Python scripts then
    ran there without PyYAML. ``flow/run.py`` takes the environment's folders off the
-   flow's PATH, and ``.ci/run`` installs ``python3-yaml`` for the machine's Python.
+   flow's PATH, and ``.ci/run`` installs ``python3-yaml`` for the machine's Python. The
+   first CI run with the flow (commit 9bb9368) still failed at synthesis, because the flow
+   runs its scripts with PYTHON_EXE where it is set, and ``.ci/run`` sets it to the
+   environment's Python for the klayout module. ``flow/run.py`` now sets PYTHON_EXE to the
+   python3 whose PyYAML it checked; run with PYTHON_EXE naming the environment's Python
+   and that folder first on PATH, the flow then finished.
 
 Each reference clock rise counted twice
    With the input bridge's two thresholds at 0.5 and 1.0 V, every CLK edge passed through

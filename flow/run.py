@@ -207,12 +207,15 @@ def flow_env():
     env = {key: value for key, value in os.environ.items()
            if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "VIRTUAL_ENV")}
     env["PATH"] = without_venvs(env.get("PATH", ""))
-    try:
-        check = subprocess.run(["python3", "-c", "import yaml"], env=env, capture_output=True)
-    except OSError:
-        raise FlowError("not installed: python3") from None
+    # The flow runs its scripts with PYTHON_EXE where that is set (a caller may have set it
+    # for the klayout module), so it is set here to the python3 that was checked
+    python = shutil.which("python3", path=env["PATH"])
+    if python is None:
+        raise FlowError("not installed: python3")
+    check = subprocess.run([python, "-c", "import yaml"], env=env, capture_output=True)
     if check.returncode != 0:
-        raise FlowError("the flow's python3 lacks PyYAML (Debian: python3-yaml)")
+        raise FlowError(f"the flow's {python} lacks PyYAML (Debian: python3-yaml)")
+    env["PYTHON_EXE"] = python
     return env
 
 
