@@ -557,6 +557,14 @@ Slow set at ss
 Sign-off and CI
 ---------------
 
+CI over its processor-time aim (open)
+   With the sequencer in the whole-receiver runs, the CI on commit ebc1679 spent 190.0
+   processor-minutes in sign-off against the aim of about 150 (148.6 before). The retimer's
+   55 clocked devices cost about 18% of each whole-receiver run (0.3 us scratch copies of
+   the rx deck at tt: 53.0 s with ``rstsync``, 44.8 s without), the later window 5%, and
+   the bridges and Icarus about 4%. A retimer with fewer devices is the fix; not done yet.
+
+
 Lock check failed beside the locked limits
    The clean-clone CI check was run with nothing beside the clone, where ``signoff``'s
    lock check has no folder to compare and stands not applicable. Run beside the folder
