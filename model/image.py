@@ -2,10 +2,10 @@
 mismatch sample.
 
 The image deck runs twice, with the wanted tone alone and then the image tone alone, and
-measure.image gives the one-tone and direct image rejection. The block decks of model.blocks then draw
-the same sample (they place the whole receiver first, as the image deck does), and the
-model gives both figures from them, so the direct ratio that the model holds over the
-sixteen ss samples is checked against the transistors here.
+measure.image gives the one-tone and direct image rejection. The block decks of
+model.blocks then draw the same sample (they place the whole receiver first, as the image
+deck does), and the model gives both figures from them, so the direct ratio that the model
+holds over the sixteen ss samples is checked against the transistors here.
 """
 
 import math
