@@ -116,9 +116,9 @@ let load = load*1e15
 echo "ck_load_ff = $&load"
 
 * Switch turn-on level, 0.78 V: the 0.30 V switch common mode plus the threshold of the
-* nfet_01v8_lvt switch (W 112, L 0.15) at ff, 70 C. Its kit-model vth is 0.48 V with the
-* source at 0 V and 0.52 V with the source at 0.30 V (ngspice op of that one device with
-* the ff model files of signoff sim lo). The lower one is taken, so that overlap is
+* nfet_01v8_lvt switch (L 0.15) at ff, 70 C. Its kit-model vth is 0.48 V with the source
+* at 0 V and 0.52 V with the source at 0.30 V (ngspice op of one W 112 switch, as drawn
+* before the switches grew to W 120, with the ff model files of signoff sim lo). The lower one is taken, so that overlap is
 * judged conservatively.
 let von = 0.78
 

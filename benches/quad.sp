@@ -47,12 +47,16 @@ rcm rcm vbb 10meg
 * DC current through path 1 for Ron, zero in the transient
 iron rfn rfp dc 0
 
-* TIA inputs stood in by low-resistance loads
+* TIA inputs stood in by low-resistance loads, each through a source for the path capacitance
 vbb vbb 0 dc {vbbdc}
-rbip bip vbb {rbb}
-rbin bin vbb {rbb}
-rbqp bqp vbb {rbb}
-rbqn bqn vbb {rbb}
+vsip sip vbb dc 0 ac 0
+vsin sin vbb dc 0 ac 0 180
+vsqp sqp vbb dc 0 ac 0
+vsqn sqn vbb dc 0 ac 0 180
+rbip bip sip {rbb}
+rbin bin sin {rbb}
+rbqp bqp sqp {rbb}
+rbqn bqn sqn {rbb}
 
 xdut rfp rfn bip bin bqp bqn lob1 lob2 lob3 lob4 vddq 0 quad
 
@@ -67,6 +71,28 @@ ac lin 1 402e6 402e6
 let yp = (v(rsp)-v(rfp))/50/v(rfp)
 let coff = imag(yp)/(2*pi*real(frequency))*1e12
 set coff = "$&coff"
+
+* path capacitance across each baseband pair at the IF (I: paths 1 and 3 on BIP-BIN, Q: paths
+* 2 and 4 on BQP-BQN), all paths off and RF quiet: half the differential current over the
+* differential voltage, so a plate's own capacitance to ground counts a quarter
+alter vrp acmag=0
+alter vrn acmag=0
+alter vsip acmag=0.5
+alter vsin acmag=0.5
+ac lin 1 2e6 2e6
+let yi = ((v(sip)-v(bip)) - (v(sin)-v(bin)))/(2*rbb)/(v(bip)-v(bin))
+let ci = imag(yi)/(2*pi*real(frequency))*1e12
+set ci = "$&ci"
+alter vsip acmag=0
+alter vsin acmag=0
+alter vsqp acmag=0.5
+alter vsqn acmag=0.5
+ac lin 1 2e6 2e6
+let yq = ((v(sqp)-v(bqp)) - (v(sqn)-v(bqn)))/(2*rbb)/(v(bqp)-v(bqn))
+let cq = imag(yq)/(2*pi*real(frequency))*1e12
+set cq = "$&cq"
+alter vsqp acmag=0
+alter vsqn acmag=0
 
 * path 1 on: Ron from 200 uA through both switches
 alter vl1 dc=0
@@ -143,13 +169,17 @@ end
 let cross = vecmax(vx)/$vdds
 
 * the on switch adds half its channel: Cox W L / 2, with Cox 8.32 fF/um2
-* (toxe 4.148 nm) and the switch size of the quad, 112 x 0.15 um
-let cs = $coff + 0.5*8.32e-3*112e-6*0.15e-6*1e12
+* (toxe 4.148 nm) and the switch size of the quad, 120 x 0.15 um
+let cs = $coff + 0.5*8.32e-3*120e-6*0.15e-6*1e12
 let plo = -iq*$vdds*1e3
+let ciq = 200*($ci - $cq)/($ci + $cq)
 
 echo "ron_ohm = $ron"
 echo "cs_off_pf = $coff"
 echo "cs_pf = $&cs"
+echo "c_path_i_pf = $ci"
+echo "c_path_q_pf = $cq"
+echo "c_path_iq_pct = $&ciq"
 echo "duty_min_pct = $&duty_min"
 echo "duty_max_pct = $&duty_max"
 echo "duty_half_pct = $&duty_half"

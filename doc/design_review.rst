@@ -261,8 +261,11 @@ have not been worked yet.
      - Ron is 22.6 to 23.2 ohm at ss with the wiring's resistance extracted, against the
        20 ohm budget, while the sign-off's capacitance-only extraction reads 17.65 ohm.
      - moderate
-     - Not worked yet: heavier risers, trunk and RF bars or wider switches.
-     - None yet; the note in ``doc/failures.rst`` stays open.
+     - Heavier buses, risers, RF bars and trunk, a dummy finger at each row end, and
+       switches 120 um wide instead of 112, because the wiring alone left 20.53 ohm.
+       The sign-off row stays on the capacitance-only extraction (16.45 ohm).
+     - ``make quad-rc``: the quad bench at ss on an rc extraction, 19.26 ohm (22.62
+       before); ``doc/failures.rst`` records the steps.
    * - 22
      - The clock power counted the source current only while the source sat above
        VDD/2, about half the charge with 60 ps edges.
@@ -319,6 +322,9 @@ have not been worked yet.
      - The MIM array puts the I paths on the outer columns, so edge effects land as an
        I-against-Q capacitance difference that no mismatch sample shows.
      - minor
-     - Not worked yet: a ring of dummy units.
-     - None yet.
+     - A ring of 10 um dummy MIM units around the array, both plates on VSS, which LVS
+       drops as shorted devices.
+     - quad bench prints ``c_path_i_pf``, ``c_path_q_pf`` and ``c_path_iq_pct`` on the
+       extracted quad: -0.054% with the ring, -0.058% without (a scratch layout), because
+       Magic models the wiring's coupling but not the etch effects that the ring is for.
 

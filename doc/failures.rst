@@ -10,7 +10,8 @@ Switch quad
 Switch Ron over budget
    At W = 96 um the switch read 20.7 ohm at ss, 1.3 V, 0 C with the baseband at 0.30 V
    (quad bench, ``signoff sim signoff/cuniq.toml quad --corner ss``), over the 20 ohm
-   budget. The switches are now 112 um wide (17.5 ohm there).
+   budget. The switches went to 112 um (17.5 ohm there), and later to 120 um for the
+   wiring (see below).
 
 Final inverters pulled up too weakly
    The first final inverters (pull-down 24 um, pull-up 16 um) left a 7% gap and an 18%
@@ -454,14 +455,29 @@ LO routes of unequal length
    the outer riser, hops end at the inner one, and the risers share one length: each
    route is 88.31 um.
 
-Switch resistance with the wiring's resistance (open)
-   Sign-off extracts capacitance only, and there Ron at ss is 17.65 ohm against the
-   20 ohm budget. A resistance extraction of the same layout (``parasitics = "rc"``, a
-   scratch configuration, not a sign-off check) reads 23.2 ohm; two vias per strip gave
-   22.9 and 2 um risers 22.6 ohm. About 2.1 ohm a side lies between the port and the
-   fingers, 0.6 ohm of it in the diffusion contacts. Wider switches (about 128 um, a
-   schematic change) or heavier risers, trunk and RF bars are the way under 20 ohm with
-   the wiring counted; not done yet.
+Switch resistance with the wiring's resistance
+   Sign-off extracts capacitance only, and there Ron at ss was 17.65 ohm against the
+   20 ohm budget, but with the wiring's resistance extracted as well it read 22.62 ohm
+   (quad bench at ss on an rc extraction, now ``make quad-rc``). About 2.1 ohm a side lay
+   between the port and the fingers, 0.6 ohm of it in the diffusion contacts, and an open
+   strip at each row end added about 0.9 ohm to path 1. The rows now repeat their period
+   instead of mirroring it, so no strip carries two fingers of one switch, a dummy finger
+   on VSS closes each row end, the buses are 1 um wide with three vias a strip, the
+   baseband risers are 3.3 um of met3 and met4, the RF bars 5 um of met5 and the trunk
+   8 um of met5. With the 112 um switches that wiring read 20.53 ohm, still over, so the
+   switches are now 120 um: 19.26 ohm with the wiring (``make quad-rc``) and 16.45 ohm on
+   the capacitance-only extraction that sign-off holds. The price is about 6% more
+   final-inverter power (1.52 against 1.44 mW at tt on the quad bench) and 14% more
+   RF-node capacitance with every path off (0.488 against 0.427 pF at ss).
+
+Dummy capacitor ring moves the I/Q difference little
+   Paths 1 and 3 sit in the outer columns of the MIM array, so their units lacked a
+   neighbour on one side. A ring of 10 um dummy units with both plates on VSS now
+   surrounds the array (LVS drops them as shorted devices). In Magic's extraction it
+   moves the path capacitances by 8 fF (I) and 6 fF (Q) out of 46.4 pF, and the I-minus-Q
+   difference stays -0.05%, because the remainder is wiring (BQP to BQN couples 1874 fF
+   against 1833 fF for BIP to BIN). Magic does not model the etch and fringe effects that
+   the ring is there for, so the extraction cannot show its benefit.
 
 Power-up sequencer and its logic
 --------------------------------

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Switch quad layout (spice/quad.spice): four final LO inverters, eight switches, 32 MIM units.
-# Run from the project root: $PYTHON_EXE layout/quad.py  ->  build/layout/quad.gds (top cell quad)
+# Run from the project root: $PYTHON_EXE layout/quad.py  ->  build/layout/quad.gds (top cell quad);
+# QUAD_GDS=path writes a trial layout elsewhere, so that the sign-off's GDS stays untouched.
 
 import os
 
@@ -12,12 +13,12 @@ INV_FINGERS = 8
 INV_L = 0.15
 
 # switches and path capacitors, as in spice/quad.spice
-SW_W = 112.0
+SW_W = 120.0
 SW_FINGERS = 16
 SW_L = 0.15
 MIM_SIDE = 35.0
 
-OUT = os.path.join("build", "layout", "quad.gds")
+OUT = os.environ.get("QUAD_GDS", os.path.join("build", "layout", "quad.gds"))
 
 GRID = 0.005
 STRIP = 0.29    # source/drain strip between fingers, as the schematic's ad/as assume
@@ -114,7 +115,7 @@ def label(layer, text, x1, y1, x2, y2):
     top.shapes(layout.layer(*PIN[layer])).insert(db.DText(text, position))
 
 
-def contact_column(x_center, y1, y2, on="diff"):
+def contact_column(x_center, y1, y2):
     """Licons, li1 and met1 along one source/drain strip; met1 wide enough for a via."""
     pitch = 0.34
     n = int((y2 - y1 - 0.24 + 0.17) / pitch)
@@ -168,7 +169,7 @@ def mosfet(x0, y0, width, strips, length, poly_low, poly_high):
         box("poly", x - length / 2, poly_low, x + length / 2, poly_high)
     for x in strip_x:
         contact_column(x, y0, y0 + width)
-    return strip_x, gate_x, (x0, x_end)
+    return strip_x, gate_x
 
 
 def mim_unit(x, y):
@@ -197,30 +198,43 @@ def mim_unit(x, y):
 # One diffusion chain per row carries all eight switches. Every strip is shared by the
 # fingers on either side, which works because each baseband node is the source of one RFP
 # switch and one RFN switch: RFP lo1 BIP lo3 RFN lo2 BQP lo4 RFP lo2 BQN lo4 RFN lo1 BIN lo3 RFP
-# holds one finger of each switch. A row is that period and its mirror, twice, so every
-# switch has its centroid at the row centre. Rows of type B swap P and N, which turns each
-# RFP switch into its path's RFN switch with the same gate; rows run A B B A from the top.
+# holds one finger of each switch. A row repeats that period four times, so no strip carries
+# two fingers of one switch. Rows of type B swap P and N, which turns each RFP switch into its
+# path's RFN switch with the same gate; rows run A B B A from the top, and the lower pair is
+# the upper pair mirrored, so every switch has its centroid at the centre of the block.
+#
+# Mirrored periods inside a row (the first layout) put two fingers of one switch on the
+# strips at the mirror points, and their contacts then carry twice the current. A dummy
+# finger (gate and outer strip on VSS) closes each row end, so that the end strip is shared
+# like every other: Magic models a strip with one finger on it as a ladder of single licons
+# fed from one point, which added about 0.9 ohm to path 1 in the "rc" extraction.
 
 PERIOD_STRIPS = ["RFP", "BIP", "RFN", "BQP", "RFP", "BQN", "RFN", "BIN", "RFP"]
 PERIOD_GATES = ["lo1", "lo3", "lo2", "lo4", "lo2", "lo4", "lo1", "lo3"]
-SWAP = {"RFP": "RFN", "RFN": "RFP", "BIP": "BIN", "BIN": "BIP", "BQP": "BQN", "BQN": "BQP"}
+SWAP = {"RFP": "RFN", "RFN": "RFP", "BIP": "BIN", "BIN": "BIP", "BQP": "BQN", "BQN": "BQP", "VSS": "VSS"}
 
 
 def chain(periods):
     strips, gates = ["RFP"], []
     for k in range(periods):
-        s, g = (PERIOD_STRIPS, PERIOD_GATES) if k % 2 == 0 else (PERIOD_STRIPS[::-1], PERIOD_GATES[::-1])
-        strips += s[1:]
-        gates += g
+        strips += PERIOD_STRIPS[1:]
+        gates += PERIOD_GATES
     return strips, gates
 
 
 PERIODS = SW_FINGERS // 4          # each period holds one finger of each of the 8 switches
-ROW_A_STRIPS, ROW_GATES = chain(PERIODS)
-ROW_B_STRIPS = [SWAP[n] for n in ROW_A_STRIPS]
+UPPER_STRIPS, UPPER_GATES = chain(PERIODS)
+UPPER_STRIPS = ["VSS"] + UPPER_STRIPS + ["VSS"]
+UPPER_GATES = ["VSS"] + UPPER_GATES + ["VSS"]
+PAIR_GATES = {"upper": UPPER_GATES, "lower": UPPER_GATES[::-1]}
+ROW_STRIPS = {
+    1: UPPER_STRIPS,
+    2: [SWAP[n] for n in UPPER_STRIPS],
+    3: [SWAP[n] for n in UPPER_STRIPS[::-1]],
+    4: UPPER_STRIPS[::-1],
+}
 FINGER_W = snap(SW_W / SW_FINGERS)
-ROW_FINGERS = len(ROW_GATES)
-ROW_LEN = ROW_FINGERS * (STRIP + SW_L) + STRIP
+ROW_LEN = (len(UPPER_STRIPS) - 1) * (STRIP + SW_L) + STRIP
 ROW_X0 = snap(-ROW_LEN / 2)
 
 CHANNEL = 3.6        # gate channel between the two rows of a pair
@@ -233,8 +247,8 @@ row4_y = snap(-MID / 2 - FINGER_W - CHANNEL - FINGER_W)
 row3_y = snap(row4_y + FINGER_W + CHANNEL)
 row2_y = snap(MID / 2)
 row1_y = snap(row2_y + FINGER_W + CHANNEL)
-ROWS = [("A", row1_y), ("B", row2_y), ("B", row3_y), ("A", row4_y)]
-CHANNELS = {"A": row2_y + FINGER_W, "B": row4_y + FINGER_W}   # channel bottoms
+ROWS = [(1, "A", "upper", row1_y), (2, "B", "upper", row2_y), (3, "B", "lower", row3_y), (4, "A", "lower", row4_y)]
+CHANNELS = {"A": (row2_y + FINGER_W, "upper"), "B": (row4_y + FINGER_W, "lower")}   # channel bottoms
 
 # pads in two staggered rows, so that neighbouring gates 0.44 um apart can both be contacted
 PAD_LOW, PAD_HIGH = 1.44, 2.16
@@ -244,15 +258,21 @@ LINE_Y = {"A": {"lo1": 0.6, "lo2": 1.4, "lo3": 2.2, "lo4": 3.0},
           "B": {"lo2": 0.6, "lo1": 1.4, "lo4": 2.2, "lo3": 3.0}}
 LINE_W = 0.5
 
-# six buses across each row, from the channel side; B rows mirror A with P and N swapped
+# six buses across each row, from the channel side; B rows mirror A with P and N swapped.
+# 1.0 um wide (0.85 before) to hold three vias a strip.
 BUS_ORDER_A = ["RFP", "BIP", "BQP", "BQN", "BIN", "RFN"]
-BUS_W, BUS_PITCH = 0.85, 1.2
+BUS_W = 1.0
+BUS_PITCH = 1.2
 
-# vertical met3 risers beside the rows, inner to outer; the right side swaps P and N so that
-# each net of a pair has the same total length. At 2 um (1.5 um before) the same "rc" run
-# read 22.6 ohm.
-RISER_W, RISER_PITCH = 2.0, 2.5
-RISERS_LEFT = ["RFP", "RFN", "BIP", "BIN", "BQP", "BQN"]
+# vertical risers beside the rows, inner to outer; the right side swaps P and N so that each
+# net of a pair has the same total length. The baseband risers are met3 and met4 together,
+# the RF risers met3 alone (met4 on them as well added 11 fF to each RF node for 0.1 ohm).
+# 3.3 um wide, so that two via4 columns land on the trunk; 2 um risers read 22.6 ohm in the
+# "rc" run of the first layout. A baseband riser separates the two RF risers of a side, which
+# keeps RFP-RFN coupling at 13 fF (32 fF with the RF risers side by side).
+RISER_W = 3.3
+RISER_PITCH = RISER_W + 0.5
+RISERS_LEFT = ["RFP", "BIP", "RFN", "BQP", "BIN", "BQN"]
 RISERS_RIGHT = [SWAP[n] for n in RISERS_LEFT]
 RING_X = snap(ROW_X0 - TAP_GAP - TAP_W)          # left ring tap, outer edge
 RISER_X0 = snap(-RING_X + 0.5)                    # first riser's inner edge, |x|
@@ -283,34 +303,39 @@ LEFT_FED = ("lo1", "lo2")
 LO_LEFT, LO_INNER = LO_RISER["lo2"][0], LO_RISER["lo1"][1]
 
 gate_centres = None
-row_extent = None
-for kind, y in ROWS:
-    strips = ROW_A_STRIPS if kind == "A" else ROW_B_STRIPS
+for row, kind, pair, y in ROWS:
+    strips = ROW_STRIPS[row]
+    gates = PAIR_GATES[pair]
     # poly runs from the row's outer end-cap into its channel, through to the partner row
-    if y in (row1_y, row3_y):
+    channel_below = row in (1, 3)
+    if channel_below:
         poly_low, poly_high = y - CHANNEL, y + FINGER_W + 0.13
     else:
         poly_low, poly_high = y - 0.13, y + FINGER_W
-    strip_x, gate_centres, row_extent = mosfet(ROW_X0, y, FINGER_W, strips, SW_L, poly_low, poly_high)
+
+    strip_x, gate_centres = mosfet(ROW_X0, y, FINGER_W, strips, SW_L, poly_low, poly_high)
+
+    # the outer strips are VSS, joined on li1 to the ring's sides
+    for sx, ring in ((strip_x[0], RING_X + 0.1), (strip_x[-1], -RING_X - 0.1)):
+        box("li", min(sx, ring), y + 0.3, max(sx, ring), y + FINGER_W - 0.3)
 
     # buses over the row, channel side first
     order = BUS_ORDER_A if kind == "A" else [SWAP[n] for n in BUS_ORDER_A]
-    channel_at_bottom = y in (row1_y, row3_y)
     first = y + (FINGER_W - 5 * BUS_PITCH - BUS_W) / 2
     for i, net in enumerate(order):
-        k = i if channel_at_bottom else 5 - i
+        k = i if channel_below else 5 - i
         b1 = snap(first + k * BUS_PITCH)
         b2 = b1 + BUS_W
         (l1, l2), (r1, r2) = riser_x(net)
         box("m2", l1 + 0.05, b1, r2 - 0.05, b2)
         for r in ((l1, l2), (r1, r2)):
             cut_array("via2", r[0] + 0.1, b1 + 0.085, r[1] - 0.1, b2 - 0.085, 0.2, 0.2)
-        # two vias a strip: with wire resistance extracted (parasitics = "rc", quad bench
-        # at ss) Ron read 23.2 ohm with one and 22.9 ohm with two
+        # three vias a strip; one and two read 23.2 and 22.9 ohm in the "rc" run of the first
+        # layout
         for x, strip_net in zip(strip_x, strips):
             if strip_net == net:
-                for y1 in (b1 + 0.11, b1 + BUS_W - 0.26):
-                    box("via", x - 0.075, y1, x + 0.075, y1 + 0.15)
+                for j in range(3):
+                    box("via", x - 0.075, b1 + 0.105 + j * 0.32, x + 0.075, b1 + 0.255 + j * 0.32)
 
 # implants and threshold adjust over each row pair and its channel
 for low, high in ((row4_y, row3_y + FINGER_W), (row2_y, row1_y + FINGER_W)):
@@ -318,11 +343,16 @@ for low, high in ((row4_y, row3_y + FINGER_W), (row2_y, row1_y + FINGER_W)):
     box("lvtn", ROW_X0 - 0.18, low - 0.18, ROW_X0 + ROW_LEN + 0.18, high + 0.18)
 
 # gate pads, stubs and LO lines in the two channels
-for name, y0 in CHANNELS.items():
+first_gate, last_gate = gate_centres[1], gate_centres[-2]
+for name, (y0, pair) in CHANNELS.items():
     for i, x in enumerate(gate_centres):
-        net = ROW_GATES[i]
-        pad = y0 + (PAD_LOW if i % 2 == 0 else PAD_HIGH)
+        net = PAIR_GATES[pair][i]
+        pad = y0 + (PAD_LOW if i % 2 == 1 else PAD_HIGH)
         poly_pad(x, pad)
+        if net == "VSS":
+            ring = RING_X + 0.1 if x < 0 else -RING_X - 0.1
+            box("li", min(x, ring) - 0.085, pad - 0.165, max(x, ring) + 0.085, pad + 0.165)
+            continue
         line = y0 + LINE_Y[name][net]
         box("li", x - 0.085, min(pad, line) - 0.085, x + 0.085, max(pad, line) + 0.085)
         box("mcon", x - 0.085, line - 0.085, x + 0.085, line + 0.085)
@@ -331,9 +361,9 @@ for name, y0 in CHANNELS.items():
         line = y0 + offset
         r1, r2 = LO_RISER[net]
         if net in LEFT_FED:
-            box("m1", LO_LEFT, line - LINE_W / 2, gate_centres[-1] + 0.3, line + LINE_W / 2)
+            box("m1", LO_LEFT, line - LINE_W / 2, last_gate + 0.3, line + LINE_W / 2)
         else:
-            box("m1", gate_centres[0] - 0.3, line - LINE_W / 2, -LO_LEFT, line + LINE_W / 2)
+            box("m1", first_gate - 0.3, line - LINE_W / 2, -LO_LEFT, line + LINE_W / 2)
         cut_array("via", r1 + 0.085, line - LINE_W / 2 + 0.085, r2 - 0.085, line + LINE_W / 2 - 0.085, 0.15, 0.17)
 
 # substrate tap ring round the switch rows, with the middle strip between the row pairs
@@ -459,10 +489,10 @@ for net, (r1, r2) in LO_RISER.items():
     box("m3", min(hop_outer, hop_inner), out_y - 0.3, max(hop_outer, hop_inner), out_y + 0.3)
     cut_array("via2", min(hop_outer, out_x) + 0.085, out_y - 0.215, max(hop_outer, out_x) - 0.085, out_y + 0.215, 0.2, 0.2)
     cut_array("via2", r1 + 0.085, out_y - 0.215, r2 - 0.085, out_y + 0.215, 0.2, 0.2)
-    low = min(CHANNELS["B"] + LINE_Y["B"][net] - LINE_W / 2, out_y - 0.3)
-    high = max(CHANNELS["A"] + LINE_Y["A"][net] + LINE_W / 2, out_y + 0.3)
+    low = min(CHANNELS["B"][0] + LINE_Y["B"][net] - LINE_W / 2, out_y - 0.3)
+    high = max(CHANNELS["A"][0] + LINE_Y["A"][net] + LINE_W / 2, out_y + 0.3)
     hop = abs(hop_inner - hop_outer)
-    lines = 2 * (gate_centres[-1] + 0.3 - LO_LEFT)
+    lines = 2 * (last_gate + 0.3 - LO_LEFT)
     lo_route[net] = [low, high, hop + lines]
 riser_length = max(high - low for low, high, _ in lo_route.values())
 for net, (r1, r2) in LO_RISER.items():
@@ -473,9 +503,13 @@ for net, (r1, r2) in LO_RISER.items():
 # VDD rails outside the inverters, joined under the block
 RAIL_W = 1.2
 VDD_RAIL = {-1: (INV_OUTER - 0.6 - RAIL_W, INV_OUTER - 0.6), 1: (-INV_OUTER + 0.6, -INV_OUTER + 0.6 + RAIL_W)}
-RF_BAR = {"RFN": (SWITCH_BOTTOM - 3.3, SWITCH_BOTTOM - 1.8), "RFP": (SWITCH_BOTTOM - 5.8, SWITCH_BOTTOM - 4.3)}
-VSS_BAR = (SWITCH_BOTTOM - 8.8, SWITCH_BOTTOM - 7.3)
-VDD_BAR = (SWITCH_BOTTOM - 11.3, SWITCH_BOTTOM - 9.8)
+# RF bars on met5, 5 um tall (1.5 um on met4 before) and 1.8 um apart for met5's spacing;
+# the RFP risers pass under the RFN bar on met3
+RF_BAR_H = 5.0
+RF_BAR = {"RFN": (SWITCH_BOTTOM - 1.8 - RF_BAR_H, SWITCH_BOTTOM - 1.8)}
+RF_BAR["RFP"] = (RF_BAR["RFN"][0] - 1.8 - RF_BAR_H, RF_BAR["RFN"][0] - 1.8)
+VSS_BAR = (RF_BAR["RFP"][0] - 3.0, RF_BAR["RFP"][0] - 1.5)
+VDD_BAR = (VSS_BAR[0] - 2.5, VSS_BAR[0] - 1.0)
 
 for side, (x1, x2) in VDD_RAIL.items():
     for net in (("lo1", "lo2") if side < 0 else ("lo3", "lo4")):
@@ -506,32 +540,52 @@ for net, pin in (("lo1", "LOB1"), ("lo2", "LOB2"), ("lo3", "LOB3"), ("lo4", "LOB
 
 # ---------------------------------------------------------------------------
 # riser ends: RF down to its two bars, baseband up to the trunk
+#
+# Figures of trial layouts in this file come from `signoff extract` with parasitics = "rc",
+# solved through Magic's resistor network with each finger as 1/16 of the switch; that solve
+# agreed with the quad bench on the same extraction within 0.01 ohm. The "rc" run of this
+# layout (make quad-rc) reads 19.26 ohm at ss, 20.53 ohm with the same wiring and 112 um
+# switches, and 22.62 ohm for the first layout.
 
 lowest_bus = row4_y + (FINGER_W - 5 * BUS_PITCH - BUS_W) / 2
 highest_bus = row1_y + (FINGER_W + 5 * BUS_PITCH + BUS_W) / 2
 
+# met5 trunk, 8 um (4 um before): from the far riser to the pin at the trunk's end it took
+# 0.45 ohm of the first layout's "rc" figure
 TRUNK_ORDER = ["BIP", "BIN", "BQP", "BQN"]      # bottom to top
-TRUNK_W, TRUNK_PITCH = 4.0, 6.0
+TRUNK_W = 8.0
+TRUNK_PITCH = TRUNK_W + 2.0
 TRUNK_Y0 = snap(SWITCH_TOP + 4.0)
 TRUNK = {net: (TRUNK_Y0 + i * TRUNK_PITCH, TRUNK_Y0 + i * TRUNK_PITCH + TRUNK_W) for i, net in enumerate(TRUNK_ORDER)}
 TRUNK_TOP = TRUNK_Y0 + 3 * TRUNK_PITCH + TRUNK_W
+
+
+def doubled(x1, y1, x2, y2):
+    """met4 over a met3 riser, joined by via3 patches every 3 um."""
+    box("m4", x1, y1, x2, y2)
+    y = y1 + 0.2
+    while y + 0.8 < y2 - 0.2:
+        cut_array("via3", x1 + 0.09, y, x2 - 0.09, y + 0.8, 0.2, 0.2)
+        y += 3.0
+
 
 for net in RISERS_LEFT:
     for x1, x2 in riser_x(net):
         if net.startswith("RF"):
             b1, b2 = RF_BAR[net]
             box("m3", x1, b1, x2, highest_bus)
-            via_stack(x1, b1, x2, b2, "m3", "m4")
+            box("m4", x1, b1, x2, b2)
+            via_stack(x1, b1, x2, b2, "m3", "m5", draw_metals=False)
         else:
             b1, b2 = TRUNK[net]
             box("m3", x1, lowest_bus, x2, b2 - 0.3)
-            via_stack(x1, b1 + 0.3, x2, b2 - 0.3, "m3", "m5", draw_metals=False)
-            box("m4", x1, b1 + 0.3, x2, b2 - 0.3)
+            doubled(x1, lowest_bus, x2, b2 - 0.3)
+            via_stack(x1, b1 + 0.3, x2, b2 - 0.3, "m4", "m5", draw_metals=False)
 
 for net, (b1, b2) in RF_BAR.items():
     (l1, l2), (r1, r2) = riser_x(net)
-    box("m4", l1, b1, r2, b2)
-    label("m4", net, -1.0, b1, 1.0, b2)
+    box("m5", l1, b1, r2, b2)
+    label("m5", net, -1.0, b1, 1.0, b2)
 
 # ---------------------------------------------------------------------------
 # path capacitors
@@ -541,6 +595,10 @@ for net, (b1, b2) in RF_BAR.items():
 # middle, so every path has its centroid at the array centre. Each column carries its two
 # nets as spines through its own plates: in the gap between two units, the left half joins
 # one net and the right half the other, met3 bottom plate to met4 top plate through via3.
+#
+# A ring of dummy units (capm 10 um across, both plates on VSS) surrounds the array at the
+# array's own gaps, so that the outer I columns see a neighbour on both sides as the inner Q
+# columns do. Under the array it is cut where the exits pass, at both edges of every column.
 
 PLATES = {1: ("BIP", "BIN"), 3: ("BIN", "BIP"), 2: ("BQN", "BQP"), 4: ("BQP", "BQN")}   # (top, bottom)
 COLUMNS = [
@@ -552,7 +610,9 @@ COLUMNS = [
 MIM_PITCH_X = MIM_SIDE + MIM_GAP_X
 MIM_PITCH_Y = MIM_SIDE + MIM_GAP_Y
 MIM_X0 = snap(-2 * MIM_PITCH_X + MIM_GAP_X / 2)
-MIM_Y0 = snap(TRUNK_TOP + 5.0)
+DUMMY_W = 10.0      # capm width of the dummy ring
+DUMMY_TIE = 1.0     # met4 past the dummy's capm, where via3 joins the plates
+MIM_Y0 = snap(TRUNK_TOP + 5.0 + DUMMY_TIE + DUMMY_W + MIM_GAP_Y)
 EXIT_W = 4.0
 
 
@@ -606,6 +666,52 @@ for column, ((left_net, right_net), paths) in enumerate(COLUMNS):
             box("m4", x1, b1, x2, MIM_Y0 - 0.5)
             cut_array("via3", x1 + 0.09, MIM_Y0 - 2.91, x2 - 0.09, MIM_Y0 - 0.59, 0.2, 0.2)
         via_stack(x1, b1, x2, b2, "m4", "m5", draw_metals=False)
+
+# dummy ring
+
+
+def dummy(x1, y1, x2, y2, side):
+    """A dummy unit with both plates on VSS: capm, met3 under it, met4 on it and DUMMY_TIE past
+    it on one side, where via3 joins met4 to the met3 plate."""
+    box("capm", x1, y1, x2, y2)
+    grow = {"left": (DUMMY_TIE, 0, 0, 0), "right": (0, 0, DUMMY_TIE, 0),
+            "down": (0, DUMMY_TIE, 0, 0), "up": (0, 0, 0, DUMMY_TIE)}[side]
+    left, bottom, right, upper = x1 - grow[0], y1 - grow[1], x2 + grow[2], y2 + grow[3]
+    box("m3", left - MIM_E3, bottom - MIM_E3, right + MIM_E3, upper + MIM_E3)
+    box("m4", left, bottom, right, upper)
+    cut_array("via3", x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5, 0.2, 2.2)
+    tie = {"left": (left, y1, x1, y2), "right": (x2, y1, right, y2),
+           "down": (x1, bottom, x2, y1), "up": (x1, y2, x2, upper)}[side]
+    cut_array("via3", tie[0] + 0.3, tie[1] + 0.3, tie[2] - 0.3, tie[3] - 0.3, 0.2, 0.2)
+
+
+ARRAY_X = (MIM_X0, MIM_X0 + 4 * MIM_PITCH_X - MIM_GAP_X)
+ARRAY_Y = (MIM_Y0, MIM_Y0 + 8 * MIM_PITCH_Y - MIM_GAP_Y)
+RING_LEFT = (ARRAY_X[0] - MIM_GAP_X - DUMMY_W, ARRAY_X[0] - MIM_GAP_X)
+RING_RIGHT = (ARRAY_X[1] + MIM_GAP_X, ARRAY_X[1] + MIM_GAP_X + DUMMY_W)
+RING_BOTTOM = (ARRAY_Y[0] - MIM_GAP_Y - DUMMY_W, ARRAY_Y[0] - MIM_GAP_Y)
+RING_TOP = (ARRAY_Y[1] + MIM_GAP_Y, ARRAY_Y[1] + MIM_GAP_Y + DUMMY_W)
+ring_rows = [RING_BOTTOM] + [(MIM_Y0 + r * MIM_PITCH_Y, MIM_Y0 + r * MIM_PITCH_Y + MIM_SIDE) for r in range(8)] + [RING_TOP]
+for y1, y2 in ring_rows:
+    dummy(RING_LEFT[0], y1, RING_LEFT[1], y2, "left")
+    dummy(RING_RIGHT[0], y1, RING_RIGHT[1], y2, "right")
+for column in range(4):
+    x = MIM_X0 + column * MIM_PITCH_X
+    dummy(x, RING_TOP[0], x + MIM_SIDE, RING_TOP[1], "up")
+    # under the array the exits pass at both edges of every column
+    dummy(x + EXIT_W + 0.5, RING_BOTTOM[0], x + MIM_SIDE - EXIT_W - 0.5, RING_BOTTOM[1], "down")
+
+# one met3 ring under every dummy, and a met3 strap to the switches' tap ring between the
+# exits of the middle columns. Both plates on VSS make each dummy a shorted device, which
+# LVS drops.
+ring_outer = (RING_LEFT[0] - DUMMY_TIE - MIM_E3, RING_BOTTOM[0] - DUMMY_TIE - MIM_E3,
+              RING_RIGHT[1] + DUMMY_TIE + MIM_E3, RING_TOP[1] + DUMMY_TIE + MIM_E3)
+box("m3", ring_outer[0], ring_outer[1], RING_LEFT[1] + MIM_E3, ring_outer[3])
+box("m3", RING_RIGHT[0] - MIM_E3, ring_outer[1], ring_outer[2], ring_outer[3])
+box("m3", ring_outer[0], ring_outer[1], ring_outer[2], RING_BOTTOM[1] + MIM_E3)
+box("m3", ring_outer[0], RING_TOP[0] - MIM_E3, ring_outer[2], ring_outer[3])
+box("m3", -0.5, ring_top, 0.5, ring_outer[1] + 1.0)
+via_stack(-0.5, ring_top, 0.5, ring_top + TAP_W, "m1", "m3")
 
 TRUNK_X = (MIM_X0 - MIM_E3, MIM_X0 + 4 * MIM_PITCH_X - MIM_GAP_X + MIM_E3)
 for net, (b1, b2) in TRUNK.items():

@@ -73,8 +73,8 @@ layout.read(GDS)
 cell = layout.top_cell()
 whole = cell.dbbox()
 
-# the switch block: rows, inverters, risers, as drawn between the RF bars and the trunk
-switch = db.DBox(-34.0, -31.5, 34.0, 22.0)
+# the switch block: rows, inverters, risers, RF bars and the supply bars below them
+switch = db.DBox(-45.0, -40.5, 45.0, 22.0)
 
 whole_width = int(HEIGHT * (whole.width() + 12.0) / (whole.height() + 4.0))
 switch_width = int(HEIGHT * switch.width() / switch.height())

@@ -14,21 +14,28 @@ xp3 lo3 LOB3 VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd
 xn4 lo4 LOB4 VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
 xp4 lo4 LOB4 VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
 
-* switches, RF on the 8-strip side
-* W 112u/16f, L 0.15u: Ron 17.5 ohm at ss, 1.3 V, 0 C, VCM 0.30 V
-*   (signoff sim quad --corner ss), margin under 20 ohm for wiring
+* switches; each strip is shared with a finger of another switch or a dummy, half of 0.29 um a side
+* W 120u/16f, L 0.15u: Ron 16.45 ohm at ss, 1.3 V, 0 C, VCM 0.30 V on the extracted quad
+*   (signoff sim signoff/quad.toml quad --corner ss) and 19.26 ohm with the wiring's resistance
+*   extracted too (make quad-rc); at 112u the same wiring read 17.65 and 20.53 ohm there
 * path 1: RFP-BIP, RFN-BIN
-xs1p RFP lo1 BIP VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.15 nf=16 ad=16.24 as=18.27 pd=4.64 ps=19.22
-xs1n RFN lo1 BIN VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.15 nf=16 ad=16.24 as=18.27 pd=4.64 ps=19.22
+xs1p RFP lo1 BIP VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=16 ad=17.4 as=17.4 pd=4.64 ps=4.64
+xs1n RFN lo1 BIN VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=16 ad=17.4 as=17.4 pd=4.64 ps=4.64
 * path 2: RFP-BQN, RFN-BQP
-xs2p RFP lo2 BQN VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.15 nf=16 ad=16.24 as=18.27 pd=4.64 ps=19.22
-xs2n RFN lo2 BQP VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.15 nf=16 ad=16.24 as=18.27 pd=4.64 ps=19.22
+xs2p RFP lo2 BQN VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=16 ad=17.4 as=17.4 pd=4.64 ps=4.64
+xs2n RFN lo2 BQP VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=16 ad=17.4 as=17.4 pd=4.64 ps=4.64
 * path 3: RFP-BIN, RFN-BIP
-xs3p RFP lo3 BIN VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.15 nf=16 ad=16.24 as=18.27 pd=4.64 ps=19.22
-xs3n RFN lo3 BIP VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.15 nf=16 ad=16.24 as=18.27 pd=4.64 ps=19.22
+xs3p RFP lo3 BIN VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=16 ad=17.4 as=17.4 pd=4.64 ps=4.64
+xs3n RFN lo3 BIP VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=16 ad=17.4 as=17.4 pd=4.64 ps=4.64
 * path 4: RFP-BQP, RFN-BQN
-xs4p RFP lo4 BQP VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.15 nf=16 ad=16.24 as=18.27 pd=4.64 ps=19.22
-xs4n RFN lo4 BQN VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.15 nf=16 ad=16.24 as=18.27 pd=4.64 ps=19.22
+xs4p RFP lo4 BQP VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=16 ad=17.4 as=17.4 pd=4.64 ps=4.64
+xs4n RFN lo4 BQN VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=16 ad=17.4 as=17.4 pd=4.64 ps=4.64
+
+* dummy fingers closing the row ends, gate and outer strip on VSS, four a net of 7.5u each:
+*   Magic's "rc" extraction models a strip with one finger on it as single licons fed from
+*   one point, which put 0.9 ohm on path 1 while the row ends were open
+xdp RFP VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=4 ad=4.35 as=8.7 pd=1.16 ps=32.32
+xdn RFN VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=4 ad=4.35 as=8.7 pd=1.16 ps=32.32
 
 * path capacitors; the top plate (c0) sits on the node that the path's RFP switch reaches
 * 8 x 35u x 35u: 19.8 pF by the kit model; units under 40 um a side,
