@@ -11,16 +11,33 @@ CK_DUTY ?= 0.5025
 CK_SKEW ?= 8e-12
 BENCHES ?= rx tia match lo quad model image
 JOBS ?= 8
+GDS := build/layout/quad.gds
+
+# The project's virtual environment, where `make setup` or .ci/run made one, comes first
+# on PATH, so that signoff's post scripts and model bench find numba and scipy too.
+VENV := $(CURDIR)/build/venv
+ifneq ($(wildcard $(VENV)/bin/python3),)
+export PATH := $(VENV)/bin:$(PATH)
+endif
 PYTHON ?= python3
 # the klayout module: the machine's own Python, where it is set
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: tb mc test signoff layout extract layout-png model clock-tolerance logic flow clean
+.PHONY: setup tb mc test signoff layout extract quad-rc layout-png model clock-tolerance logic flow datasheet clean
 
-tb:
-	signoff sim $(CONFIG) $(BENCHES) -j $(JOBS) --corner $(CORNER) $(AT)
+setup:
+	test -x $(VENV)/bin/python3 || /usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
-mc:
+# every bench of cuniq.toml simulates the extracted quad, so its GDS comes first
+$(GDS): layout/quad.py
+	$(KLAYOUT_PYTHON) layout/quad.py
+
+# nominal runs only: the mismatch samples are make mc's
+tb: $(GDS)
+	signoff sim $(CONFIG) $(BENCHES) -j $(JOBS) --corner $(CORNER) $(AT) --samples 0
+
+mc: $(GDS)
 	signoff sim $(CONFIG) rx -j $(JOBS) --corner $(CORNER) $(AT) --samples $(SAMPLES)
 
 test:
@@ -35,14 +52,21 @@ layout:
 extract: layout
 	signoff extract signoff/quad.toml quad
 
+# the quad bench at ss with the wiring's resistance extracted too (outside CI)
+quad-rc: layout
+	mkdir -p build/quad-rc
+	sed 's/^parasitics = "c"$$/parasitics = "rc"/' signoff/quad.toml > build/quad-rc/quad_rc.toml
+	grep -q '^parasitics = "rc"$$' build/quad-rc/quad_rc.toml
+	signoff sim build/quad-rc/quad_rc.toml quad --corner ss --out build/quad-rc/run
+
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/quad_png.py
 
-model:
+model: $(GDS)
 	signoff sim $(CONFIG) model --corner $(CORNER) $(AT) --samples 0
 
 # rx over the mismatch samples with the clock at its stated tolerance (outside CI)
-clock-tolerance:
+clock-tolerance: $(GDS)
 	signoff sim $(CONFIG) rx -j $(JOBS) --corner $(CORNER) $(AT) \
 		--at ck_duty=$(CK_DUTY) --at ck_skew=$(CK_SKEW) --samples $(SAMPLES) --out build/clock-tolerance
 
@@ -52,6 +76,14 @@ logic:
 
 flow:
 	$(PYTHON) flow/run.py
+
+# the datasheet's tables and plots from a finished sign-off run; LABEL names that run,
+# for example LABEL="CI on 1a2b3c4"
+RUN ?= build/signoff/cuniq
+datasheet:
+	test -n "$(LABEL)" || { echo "make datasheet: give LABEL, the run's name" >&2; exit 2; }
+	KLAYOUT_PYTHON=$(KLAYOUT_PYTHON) $(PYTHON) -m measure.datasheet $(RUN) "$(LABEL)"
+	$(PYTHON) -m measure.plots $(RUN) "$(LABEL)"
 
 clean:
 	rm -rf build
