@@ -186,6 +186,13 @@ echo "casc_margin_v = $&casc_margin_i"
 echo "stage1_cm_v = $&stage1_cm_i"
 let vbp_v = v(vbp)
 echo "vbp_v = $&vbp_v"
+* CMFB g diode current and common-mode reference, lower of the two TIAs
+let g_diode_ua = 1e6*min(@m.xti.xmcg.msky130_fd_pr__nfet_01v8[id], @m.xtq.xmcg.msky130_fd_pr__nfet_01v8[id])
+echo "g_diode_ua = $&g_diode_ua"
+let vref_v = min(v(xti.vref), v(xtq.vref))
+let vref_max_v = max(v(xti.vref), v(xtq.vref))
+echo "vref_v = $&vref_v"
+echo "vref_max_v = $&vref_max_v"
 * power of each TIA alone, of the shared branch with its reference current,
 * and of one TIA with half the branch
 let power_bias = 1000*(i(vsb) - i(vibias))*vdd_op

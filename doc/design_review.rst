@@ -219,8 +219,8 @@ Review of the second landing
 One reviewer read the landed netlists, benches, measurement code, the layout script and a
 CI run, reran the lo bench with a clock off its ideal shape and one TIA sample at 70 C,
 reran the rx bench at ss with a 1% clock duty error, and released the divider's reset at
-eight phases of the clock. Case 25 was worked with the sequencer; cases 21, 26 and 28
-have not been worked yet.
+eight phases of the clock. Case 25 was worked with the sequencer, and cases 21, 23, 26
+and 28 with the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -279,9 +279,12 @@ have not been worked yet.
        diode carried only about 1 uA.
      - moderate
      - The larger fixed pull-up of the second stage (made for the start-up time, see
-       ``doc/failures.rst``) leaves the g diode about 3 uA at ss.
+       ``doc/failures.rst``) left the g diode about 3 uA at ss. With the new reference the
+       CMFB tail grew from 44 to 55 uA and the mirror went from 11x to 9x, so the g
+       diode carries 4.1 uA at ss and 2.55 uA in the lowest of 16 samples (1.9 before).
      - rows ``tia_pm_dm_samples`` and ``tia_pm_cm_samples`` over the 16 samples at tt,
-       ss and ff that the tia bench runs for its start-up rows.
+       ss and ff that the tia bench runs for its start-up rows, and ``tia_startup`` in the
+       same samples; the tia bench prints ``g_diode_ua``.
    * - 24
      - S11 was measured at zero IF, where the port impedance depends on the tone's phase
        against the LO.
@@ -306,8 +309,14 @@ have not been worked yet.
      - The TIA common-mode reference misses 0.30 +/- 0.03 V at the supply and temperature
        crossings in 6 and 3 of 16 samples.
      - moderate
-     - Not worked yet.
-     - Listed in ``signoff/pending`` (``tia_cm_crossings``).
+     - A reference with no term in VDD: a fraction of a PNP base-emitter voltage plus a
+       PTAT voltage (an 8:1 NMOS pair near weak inversion over a res_high_po), both set
+       by resistor ratios, so the temperature terms cancel each other at any supply.
+       It reads 0.301 to 0.307 V over the 27 points of tt, ss, ff, 1.3 to 1.65 V and 0 to
+       70 C (op, a scratch deck).
+     - rows ``tia_common_mode_lowrail_hot`` (ff, 1.3 V, 70 C) and
+       ``tia_common_mode_highrail_cold`` (ss, 1.65 V, 0 C) over 16 samples; the tia bench
+       prints ``vref_v`` and ``vref_max_v``.
    * - 27
      - CI spent about 250 CPU-minutes in ngspice, past what a 2-core machine finishes
        in 120 minutes.

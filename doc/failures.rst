@@ -179,6 +179,16 @@ Reference followed the supply
    A plain divider from VDD moved 40 mV over the supply range. A divider plus a current
    into a resistor followed, whose terms cancel at ss and ff (see Reference offset).
 
+Reference cancelled along the corners only
+   The next reference, 0.058 VDD plus 0.34 of an NMOS diode voltage, let VDD's rise from
+   ss to ff cancel the diode's fall with temperature and process. At the crossings the
+   terms added instead: 0.277 V at ff, 1.3 V, 70 C and 0.326 V at ss, 1.65 V, 0 C, so 6
+   and 3 of 16 samples there missed 0.30 V +/- 0.03 V (tia at those crossings). The
+   reference is now a fraction of a PNP base-emitter voltage plus a PTAT voltage from an
+   8:1 NMOS pair, with no VDD term. The larger CMFB tail that the samples then needed is
+   described beside the devices in ``spice/tia.spice``. Over 16 samples the common mode
+   stays within 17.0 mV of 0.30 V at every corner and crossing run (tia bench).
+
 Loop phase misread
    Unwrapped phase reported -231 degrees for a loop whose DC return ratio is negative.
    The bench wraps the phase and reports 180 less its magnitude at the crossing.

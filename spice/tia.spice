@@ -106,46 +106,114 @@ xrs1 oap s VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrs2 oan s VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xcs1 oap s sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcs2 oan s sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* 40 uA tail on VBP, always on, so the loop pulls the outputs down from VDD
-* even when the first stage and the PMOS loads are off
-xmct ctail VBP VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=2.9 ps=22.9
+* 55 uA tail on VBP (W 70), always on, so the loop pulls the outputs down
+* from VDD even when the first stage and the PMOS loads are off. The W 50
+* tail (44 uA) with the 9x mirror below let the output common mode reach
+* 24.4 mV from 0.30 V in ss sample 11 at 1.3 V, 70 C (signoff sim tia
+* --corner ss), because the output stage's current errors reach the pair
+* divided by a smaller mirror ratio. 1.4 times the tail gives the pair 1.4
+* times the transconductance.
+xmct ctail VBP VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=7 ad=20.3 as=20.3 pd=4.06 ps=24.06
 * pair 2:1, so the reference side carries a third at balance; W 480/240 at
-* L 0.25 leave the tail 0.05 V above VDSAT at ss and give 0.9 mV offset sigma
+* L 0.25 leave the 55 uA tail 0.03 V above VDSAT at ss and give 0.9 mV
+* offset sigma
 xmcs cd s ctail ctail sky130_fd_pr__pfet_01v8 w=480 l=0.25 nf=48 ad=139.2 as=139.2 pd=27.84 ps=47.84
 xmcr g vref ctail ctail sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=24 ad=69.6 as=69.6 pd=13.92 ps=33.92
 * W 26: same VGS as the g diode, so both pair drains sit alike
 xmcd cd cd VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=0.5 nf=3 ad=7.54 as=7.54 pd=1.74 ps=19.07
-* The g diode sees the reference-side current less a fixed 7.9 uA at ss,
-* 3.1 uA in all (1.1 uA with W 5.6 here and W 56 pull-ups, which left the
-* common-mode loop 57 degrees in one ss sample), and sets the sink that the
-* fixed pull-up leaves to the 11x mirror. From outputs near VDD the whole
-* 40 uA lands here and the mirror pulls about 320 uA a side. W 4.4 centres
-* the output common mode at 0.300, 0.299 and 0.302 V at tt, ss and ff
-* (vocm_out, tia bench).
-* W 4 L 0.25: small gate area on g, whose pole sets the loop's phase margin
-xmcg g g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmck g vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=4 nf=1 ad=1.276 as=1.276 pd=4.98 ps=4.98
-* W 45: 11x the g diode. 15x left the common-mode loop 55 degrees at ss
+* The g diode sees the reference-side current less the fixed xmck current
+* (11.2 uA at ss) and sets the sink that the fixed pull-up leaves to the 9x
+* mirror. It carries 4.1 uA at ss and 2.55 uA in the lowest of 16 samples
+* (ss sample 11; g_diode_ua, signoff sim tia --corner ss), against 3.2 and
+* 1.9 uA with W 4 here and the W 50 tail, and the common-mode margin of
+* those samples rose from 74.2 to 78.2 degrees. From outputs near VDD the
+* whole tail less xmck lands here, about 43 uA, and the mirror pulls about
+* 390 uA a side. W 6.05 on xmck centres the output common mode at 0.3005,
+* 0.3005 and 0.3067 V at tt, ss and ff (vocm_out, signoff sim tia).
+* W 5 L 0.25: small gate area on g, whose pole sets the loop's phase margin
+xmcg g g VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
+xmck g vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6.05 l=4 nf=1 ad=1.7545 as=1.7545 pd=6.63 ps=6.63
+* W 45: 9x the g diode. 15x left the common-mode loop 55 degrees at ss
 * (tia bench at ss), because the compensation capacitors load the output
 * common mode.
 xm2b1 oan g VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.25 nf=5 ad=13.05 as=13.05 pd=2.9 ps=20.9
 xm2b2 oap g VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.25 nf=5 ad=13.05 as=13.05 pd=2.9 ps=20.9
 
-* Common-mode reference, 0.30 V: 0.058 VDD plus 0.34 of an NMOS diode
-* voltage, 30 kohm Thevenin. The diode falls from 0.67 V at ss to 0.61 V at ff
-* while VDD rises, so the two terms cancel along the corners. Off them they
-* add: 0.277 V at ff, 1.3 V, 70 C and 0.326 V at ss, 1.65 V, 0 C (vref, ngspice
-* op at those crossings). Only resistor ratios and one diode enter, so
-* mismatch moves it well under 1 mV.
-* 19 uA into a W 20 L 1.5 diode, the kind that sets the first-stage level
-xmvp vd VBP VDD VDD sky130_fd_pr__pfet_01v8 w=22.7 l=0.5 nf=2 ad=6.58 as=6.58 pd=1.16 ps=23.86
-xmvd vd vd VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1.5 nf=2 ad=5.8 as=5.8 pd=1.16 ps=21.16
-* 516, 89 and 50 kohm; W 1.41 on the two that carry most of vref
-xrrt VDD vref VSS sky130_fd_pr__res_high_po w=0.35 l=516.8
-xrrd vd vref VSS sky130_fd_pr__res_high_po w=1.41 l=383.5
-xrrb vref VSS VSS sky130_fd_pr__res_high_po w=1.41 l=214.1
-* 0.5 pF: 15 ns settling, and vref stays quiet at the CMFB loop's crossing
+* Common-mode reference, 0.30 V, with no term in VDD: a fraction of a PNP
+* base-emitter voltage plus a PTAT voltage, both set by resistor ratios,
+*   vref = VE Rb/(Ra + Rb) + I (Ra || Rb),  I = dVGS/R1
+* where dVGS is the gate-voltage difference of an 8:1 pair near weak
+* inversion. VE falls with temperature and I rises, so the two terms cancel
+* at every supply and process. The old form, 0.058 VDD plus 0.34 of an NMOS
+* diode, cancelled only along the corners and read 0.277 V at ff, 1.3 V,
+* 70 C and 0.326 V at ss, 1.65 V, 0 C. This one reads 0.3009 to 0.3072 V
+* over tt, ss and ff at 1.3, 1.5 and 1.65 V and 0, 27 and 70 C (ngspice op of
+* both TIAs on tiabias at the 27 points, a scratch deck), and the output
+* common mode 0.2924 to 0.3087 V there. Over 16 samples (vocm_err_mv, signoff
+* sim tia) the common mode stays within 11.1 mV of 0.30 V at tt, 12.6 at ss,
+* 16.5 at ff, 15.1 at ff, 1.3 V, 70 C, 12.2 at ss, 1.65 V, 0 C and 17.0 at
+* ss, 1.3 V, 70 C, the worst case. Mismatch moves vref by about 1.8 mV sigma
+* (0.2983 to 0.3058 V over the ss samples, vref_v), mostly through the PMOS
+* mirror ratio. The reference draws 24 uA from VDD. The kit's PNP spreads
+* with the resistor corner and with mismatch; it has no process corner.
+
+* PTAT loop
+* Unit W 32 L 1, eight in parallel for the wide side: 5.1 uA at tt, gm/Id 22,
+* so dVGS is 69 mV, and vref differs by at most 2.2 mV between ss and ff at
+* one supply and temperature. The short L keeps the gate load on bn small:
+* vref settles to 3 mV 350 ns after the supply ramp at ss, while W 64 L 2
+* took 600 ns and cut the vref sigma only from 2.30 to 2.15 mV (scratch
+* tran, and op over 16 samples at tt).
+xmrn bn bn VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=2.32 ps=18.32
+xmrwa bd bn bs VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=2.32 ps=18.32
+xmrwb bd bn bs VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=2.32 ps=18.32
+xmrwc bd bn bs VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=2.32 ps=18.32
+xmrwd bd bn bs VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=2.32 ps=18.32
+xmrwe bd bn bs VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=2.32 ps=18.32
+xmrwf bd bn bs VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=2.32 ps=18.32
+xmrwg bd bn bs VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=2.32 ps=18.32
+xmrwh bd bn bs VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=2.32 ps=18.32
+* 13.5 kohm: R1 of dVGS/R1
+xrr1 bs VSS VSS sky130_fd_pr__res_high_po w=2.85 l=117.13
+* The cascode's gate sits on VE, so the wide side's drain stays at VE less a
+* VGS whatever VDD does, and DIBL in the L 1 devices cannot bring VDD back.
+* Without it vref moved 6.3 mV from 1.3 to 1.65 V, with it 2.4 mV (scratch
+* op at tt, ss and ff). VE comes from
+* its own VBP branch: with the PNP fed from this loop, op also found a state
+* near 0.14 V. lvt, W 10 L 0.5: 0.03 V above VDSAT at ss, 1.3 V, 0 C.
+xmrc bp be bd VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+* lvt W 6 L 6 in strong inversion (gm/Id 4.8): the output copy xmro carries
+* the PTAT half of vref, so its match to the diode xmrd sets most of the
+* mismatch: 2.30 mV of vref sigma, against 3.02 mV at W 16 L 4 and 1.93 mV
+* at W 8 L 8, which took 450 instead of 350 ns to settle at ss (scratch op
+* over 16 samples at tt, tran).
+* The lvt devices leave bp 0.32 V above VSS at ss, 1.3 V, 0 C.
+xmrp bn bp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
+xmrd bp bp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
+xmro vref bp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
+
+* base-emitter branch and divider
+* 7.5 uA on VBP (W 9; every PMOS on VBP is L 0.5): 4.3 uA into the divider
+* and 3.2 uA into the PNP, 0.78 V at tt
+xmrq be VBP VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=9.58 ps=9.58
+xqr VSS VSS be sky130_fd_pr__pnp_05v5_W0p68L0p68
+* 110 and 32.5 kohm: Rb/(Ra + Rb) 0.228 and Ra || Rb 1.85 R1, so vref moves
+* 2 mV from 0 to 70 C. Every resistor here is W 2.85, whose head is under 1%
+* of the body, so the ratios hold over the resistor corners; W 1.41 gave
+* 2.43 mV of vref sigma against 2.30 (scratch op over 16 samples at tt).
+xrra be vref VSS sky130_fd_pr__res_high_po w=2.85 l=963.36
+xrrb vref VSS VSS sky130_fd_pr__res_high_po w=2.85 l=283.74
+* 0.5 pF: 13 ns with the 25 kohm divider, and vref stays quiet at the CMFB
+* loop's crossing
 xcref vref VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* start-up
+* At zero loop current xmrs1 lifts bu and xmrs3 pulls bp down until bn
+* rises. At the operating point xmrs2 sinks several times the 1.8 uA of
+* xmrs1, so bu sits at 0.03 to 0.08 V and xmrs3 is off.
+xmrs1 bu VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmrs2 bu bn VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=1.16 ps=17.16
+xmrs3 bp bu VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * feedback
 * 2 kohm and 24 pF: transimpedance pole at 3.3 MHz. W 5.7: four times the
