@@ -187,7 +187,22 @@ Reference cancelled along the corners only
    reference is now a fraction of a PNP base-emitter voltage plus a PTAT voltage from an
    8:1 NMOS pair, with no VDD term. The larger CMFB tail that the samples then needed is
    described beside the devices in ``spice/tia.spice``. Over 16 samples the common mode
-   stays within 17.0 mV of 0.30 V at every corner and crossing run (tia bench).
+   stays within 15.9 mV of 0.30 V at tt, ss, ff and at each of them at 1.3 V, 70 C and
+   1.65 V, 0 C (tia bench).
+
+First PTAT start-up left the loop off
+   A start-up that injected current into the PTAT loop's gate nodes left the loop at zero
+   current in transient runs (scratch decks). It now pulls the PMOS gate down until the
+   NMOS side conducts, then turns off. With the PNP fed from the loop itself, op also
+   found a second state with vref near 0.14 V, so the PNP has its own branch on VBP.
+   Without the cascode on the wide side vref moved 6.3 mV from 1.3 to 1.65 V, with it
+   2.4 mV.
+
+More g-diode current alone cost common-mode accuracy
+   Widening the g diode to 5.5 um on the old 44 uA CMFB tail raised the common-mode error
+   to 21.5 mV at ss and 24.4 mV at ss, 1.3 V, 70 C (tia over 16 samples), because the
+   output stage's current errors reach the CMFB pair through a smaller mirror ratio. The
+   tail went to 55 uA with the g diode at 5 um, which holds both.
 
 Loop phase misread
    Unwrapped phase reported -231 degrees for a loop whose DC return ratio is negative.

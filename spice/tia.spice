@@ -108,11 +108,11 @@ xcs1 oap s sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcs2 oan s sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * 55 uA tail on VBP (W 70), always on, so the loop pulls the outputs down
 * from VDD even when the first stage and the PMOS loads are off. The W 50
-* tail (44 uA) with the 9x mirror below let the output common mode reach
-* 24.4 mV from 0.30 V in ss sample 11 at 1.3 V, 70 C (signoff sim tia
-* --corner ss), because the output stage's current errors reach the pair
-* divided by a smaller mirror ratio. 1.4 times the tail gives the pair 1.4
-* times the transconductance.
+* tail (44 uA) with W 5.5 on the g diode (an 8.2x mirror) let the output
+* common mode reach 24.4 mV from 0.30 V in ss sample 11 at 1.3 V, 70 C
+* (signoff sim tia --corner ss), because the output stage's current errors
+* reach the pair divided by a smaller mirror ratio. 1.4 times the tail gives
+* the pair 1.4 times the transconductance.
 xmct ctail VBP VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=7 ad=20.3 as=20.3 pd=4.06 ps=24.06
 * pair 2:1, so the reference side carries a third at balance; W 480/240 at
 * L 0.25 leave the 55 uA tail 0.03 V above VDSAT at ss and give 0.9 mV
@@ -122,14 +122,14 @@ xmcr g vref ctail ctail sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=24 ad=69.6 as=69
 * W 26: same VGS as the g diode, so both pair drains sit alike
 xmcd cd cd VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=0.5 nf=3 ad=7.54 as=7.54 pd=1.74 ps=19.07
 * The g diode sees the reference-side current less the fixed xmck current
-* (11.2 uA at ss) and sets the sink that the fixed pull-up leaves to the 9x
-* mirror. It carries 4.1 uA at ss and 2.55 uA in the lowest of 16 samples
-* (ss sample 11; g_diode_ua, signoff sim tia --corner ss), against 3.2 and
-* 1.9 uA with W 4 here and the W 50 tail, and the common-mode margin of
-* those samples rose from 74.2 to 78.2 degrees. From outputs near VDD the
-* whole tail less xmck lands here, about 43 uA, and the mirror pulls about
-* 390 uA a side. W 6.05 on xmck centres the output common mode at 0.3005,
-* 0.3005 and 0.3067 V at tt, ss and ff (vocm_out, signoff sim tia).
+* (about 11 uA at ss) and sets the sink that the fixed pull-up leaves to the
+* 9x mirror. It carries 4.3 uA at ss and 2.5 uA in the lowest of 16 samples
+* (g_diode_ua, signoff sim tia --corner ss), against 3.2 and 1.9 uA with W 4
+* here and the W 50 tail, and the common-mode margin of those samples rose
+* from 74.2 to 77.8 degrees. From outputs near VDD the whole tail less
+* xmck lands here, about 43 uA, and the mirror pulls about 390 uA a side.
+* W 6.05 on xmck centres the output common mode at 0.2998, 0.2999 and
+* 0.3059 V at tt, ss and ff (vocm_out, signoff sim tia).
 * W 5 L 0.25: small gate area on g, whose pole sets the loop's phase margin
 xmcg g g VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
 xmck g vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6.05 l=4 nf=1 ad=1.7545 as=1.7545 pd=6.63 ps=6.63
@@ -146,16 +146,19 @@ xm2b2 oap g VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.25 nf=5 ad=13.05 as=13.05 p
 * inversion. VE falls with temperature and I rises, so the two terms cancel
 * at every supply and process. The old form, 0.058 VDD plus 0.34 of an NMOS
 * diode, cancelled only along the corners and read 0.277 V at ff, 1.3 V,
-* 70 C and 0.326 V at ss, 1.65 V, 0 C. This one reads 0.3009 to 0.3072 V
-* over tt, ss and ff at 1.3, 1.5 and 1.65 V and 0, 27 and 70 C (ngspice op of
-* both TIAs on tiabias at the 27 points, a scratch deck), and the output
-* common mode 0.2924 to 0.3087 V there. Over 16 samples (vocm_err_mv, signoff
-* sim tia) the common mode stays within 11.1 mV of 0.30 V at tt, 12.6 at ss,
-* 16.5 at ff, 15.1 at ff, 1.3 V, 70 C, 12.2 at ss, 1.65 V, 0 C and 17.0 at
-* ss, 1.3 V, 70 C, the worst case. Mismatch moves vref by about 1.8 mV sigma
-* (0.2983 to 0.3058 V over the ss samples, vref_v), mostly through the PMOS
-* mirror ratio. The reference draws 24 uA from VDD. The kit's PNP spreads
-* with the resistor corner and with mismatch; it has no process corner.
+* 70 C and 0.326 V at ss, 1.65 V, 0 C. This one reads 0.3008 to 0.3072 V,
+* and the output common mode 0.2935 to 0.3059 V, at tt, ss, ff and at ss and
+* ff with 1.3 and 1.65 V at 0 and 70 C (vref_v, vocm_out, signoff sim tia,
+* nominal), and vref 0.3009 to 0.3072 V over the 27 points of tt, ss and ff,
+* 1.3, 1.5 and 1.65 V and 0, 27 and 70 C (scratch op). Over 16 samples
+* (vocm_err_mv, signoff sim tia) the common mode stays within 10.2 mV of
+* 0.30 V at tt, 12.3 at ss and 15.9 at ff, and within 14.5 mV at ff, 1.3 V,
+* 70 C, 11.7 at ss, 1.65 V, 0 C, 15.6 at ss, 1.3 V, 70 C and 15.9 at ff,
+* 1.65 V, 0 C. Mismatch moves vref by about 2.3 mV sigma (scratch op over 16
+* samples at tt; 0.2997 to 0.3074 V over the ss samples, nominal 0.3031),
+* mostly through the PMOS mirror ratio. The reference draws about 25 uA from
+* VDD at tt. The kit's PNP spreads with the resistor corner and with
+* mismatch; it has no process corner of its own.
 
 * PTAT loop
 * Unit W 32 L 1, eight in parallel for the wide side: 5.1 uA at tt, gm/Id 22,
