@@ -4,7 +4,7 @@ I/Q error budget
 .. This file is generated: the table below is the output of
    ``python3 -m measure.iq_budget build/signoff/cuniq/spec/rx build/signoff/cuniq/spec/tia``
    run on the folders of ``signoff run signoff/cuniq.toml`` in the ``.ci/run`` on commit
-   ebc1679 (clean clone beside the locked limits). Only this header is written by hand.
+   612b4d1 (clean clone beside the locked limits). Only this header is written by hand.
 
 The receiver's I/Q error at ss, 1.3 V, 0 C over the 16 fixed-seed mismatch samples, from
 settled windows, with the quad extracted from its layout. The budget is a sigma of at
@@ -12,10 +12,10 @@ most 1.5% in gain and 0.9 degree in phase, and at most 3% and 2 degrees in any s
 The pulse figures are taken at the switch turn-on level (0.78 V) from the switch gates in
 the same runs; the TIA line is the tia bench's own 16 samples at ss (other seeds of other
 devices, so it is compared by sigma, not sample by sample). The largest errors of any
-one sample, read from the same post logs, are 1.29% in gain and 0.73 degree in phase.
-The model's Monte Carlo at ss (model bench, same run) gives 0.72% and 0.37 degree.
+one sample, read from the same post logs, are 1.07% in gain and 0.46 degree in phase.
+The model's Monte Carlo at ss (model bench, same run) gives 0.67% and 0.30 degree.
 
-From 16 samples of the rx bench; worst image rejection 43.3 dB, median 48.1 dB.
+From 16 samples of the rx bench; worst image rejection 44.0 dB, median 47.4 dB.
 
 .. list-table::
    :header-rows: 1
@@ -25,20 +25,20 @@ From 16 samples of the rx bench; worst image rejection 43.3 dB, median 48.1 dB.
      - phase error sigma (deg)
      - how it was taken
    * - whole receiver
-     - 0.48
-     - 0.31
+     - 0.63
+     - 0.19
      - I against Q on the wanted tone, fitted with DC and drift
    * - LO pulse widths and centres
-     - 0.58 (width)
-     - 0.18 (centre)
+     - 0.56 (width)
+     - 0.17 (centre)
      - Q's pulses against I's at the switch turn-on level, from the switch gates
    * - switches and TIAs (what the pulses leave)
-     - 0.35
-     - 0.17
+     - 0.42
+     - 0.13
      - the receiver's error less its fitted share on the pulse figures
    * - TIAs alone (tia bench)
-     - 0.30
-     - 0.15
+     - 0.33
+     - 0.18
      - I-minus-Q closed-loop transimpedance at 2 MHz, both TIAs on one bias branch
 
-Gain error against width error: slope 0.57, correlation 0.68. Phase error against centre error: slope 1.45, correlation 0.83.
+Gain error against width error: slope 0.82, correlation 0.74. Phase error against centre error: slope 0.82, correlation 0.74.
