@@ -616,3 +616,13 @@ Lock check failed beside the locked limits
    folder now holds only the limits file, so README.md is the project's README again.
    The clean-clone check is run from a clone placed beside the locked folder, as CI
    places it.
+
+CI processor time far over its aim (open)
+   The CI run on commit 612b4d1 spent 315.8 processor-minutes and 60.1 minutes of wall
+   time on 8 cores (190.0 and 36.2 on ebc1679), so a 2-core machine would need about
+   160 minutes. Run alone after CI, the rx deck at tt took 366 s with the present quad and
+   TIA reference against 343 s with those of d471127, and the lo bench took the same time
+   with both, so the circuits add about 7%. The 32 tia runs of the two crossing rows add
+   a little more; most of the rise came with the machine's speed and load in that run. The
+   retimer's clock gated after its release, a shorter transistor run in the model bench
+   and the long benches started first are not done yet.
