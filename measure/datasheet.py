@@ -15,7 +15,6 @@ import subprocess
 import sys
 from dataclasses import dataclass
 
-import numpy as np
 
 from .iq_budget import read_log
 
