@@ -15,7 +15,6 @@ import subprocess
 import sys
 from dataclasses import dataclass
 
-
 from .iq_budget import read_log
 
 DATASHEET = os.path.join("doc", "datasheet.md")
