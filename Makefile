@@ -12,6 +12,7 @@ CK_SKEW ?= 8e-12
 BENCHES ?= rx tia match lo quad model image
 JOBS ?= 8
 GDS := build/layout/quad.gds
+NETLIST := build/extracted/quad_reduced.spice
 
 # The project's virtual environment, where `make setup` or .ci/run made one, comes first
 # on PATH, so that signoff's post scripts and model bench find numba and scipy too.
@@ -20,6 +21,10 @@ ifneq ($(wildcard $(VENV)/bin/python3),)
 export PATH := $(VENV)/bin:$(PATH)
 endif
 PYTHON ?= python3
+# one thread a process, as each ngspice run has one: the post scripts' linear algebra
+# runs beside as many simulations as there are cores
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 # the klayout module: the machine's own Python, where it is set
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
@@ -29,21 +34,26 @@ setup:
 	test -x $(VENV)/bin/python3 || /usr/bin/python3 -m venv $(VENV)
 	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# every bench of cuniq.toml simulates the extracted quad, so its GDS comes first
+# every bench of cuniq.toml simulates the extracted quad: Magic's netlist of the GDS with
+# each transistor's fingers merged into one device (layout/reduce.py)
 $(GDS): layout/quad.py
 	$(KLAYOUT_PYTHON) layout/quad.py
 
+$(NETLIST): $(GDS) layout/reduce.py
+	signoff extract signoff/quad.toml quad
+	$(PYTHON) layout/reduce.py build/extracted/quad.spice $(NETLIST)
+
 # nominal runs only: the mismatch samples are make mc's
-tb: $(GDS)
+tb: $(NETLIST)
 	signoff sim $(CONFIG) $(BENCHES) -j $(JOBS) --corner $(CORNER) $(AT) --samples 0
 
-mc: $(GDS)
+mc: $(NETLIST)
 	signoff sim $(CONFIG) rx -j $(JOBS) --corner $(CORNER) $(AT) --samples $(SAMPLES)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(NETLIST)
 	signoff run $(CONFIG)
 
 layout:
@@ -51,6 +61,7 @@ layout:
 
 extract: layout
 	signoff extract signoff/quad.toml quad
+	$(PYTHON) layout/reduce.py build/extracted/quad.spice $(NETLIST)
 
 # the quad bench at ss with the wiring's resistance extracted too (outside CI)
 quad-rc: layout
@@ -62,11 +73,11 @@ quad-rc: layout
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/quad_png.py
 
-model: $(GDS)
+model: $(NETLIST)
 	signoff sim $(CONFIG) model --corner $(CORNER) $(AT) --samples 0
 
 # rx over the mismatch samples with the clock at its stated tolerance (outside CI)
-clock-tolerance: $(GDS)
+clock-tolerance: $(NETLIST)
 	signoff sim $(CONFIG) rx -j $(JOBS) --corner $(CORNER) $(AT) \
 		--at ck_duty=$(CK_DUTY) --at ck_skew=$(CK_SKEW) --samples $(SAMPLES) --out build/clock-tolerance
 

@@ -9,10 +9,12 @@ CUNIQ input match: S11 at the wanted tone, fs + 2 MHz, from one transient of the
 .param fs=402e6
 .param fw={fs+2e6}
 .param arf=20m
-* settling: the window starts at 0.81 us, after the power-up sequencer's READY (0.80 us);
-* with a bench release at 20 ns, 0.7 us left the outputs drifting by at most 0.19% of this
-* tone across the window (ss); the post script refuses a window that drifts by more than 1%
-.param tsettle=0.81u twin=0.5u
+* settling: S11 is the port's own and needs no READY, so the window opens at 0.55 us,
+* before READY (0.80 us), behind the post script's gate, which refuses a window whose
+* outputs drift by more than 1% of the tone across it. In the rx deck's nominal runs at
+* tt and ss (CI run on 612b4d1's circuits, window starts swept) the outputs drifted by
+* 0.50% and 0.07% from 0.55 us, and the gain moved under 0.05 dB from 0.35 us on.
+.param tsettle=0.55u twin=0.5u
 .param tstep=30p
 .param tedge_ck=60p
 .csparam fs={fs}

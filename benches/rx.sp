@@ -9,8 +9,10 @@ CUNIQ whole receiver: wanted tone and blocker through the 100 ohm source
 * 0.80 us; the window starts at 0.81 us, and the outputs must drift under 1% of the tone
 * across it in every sample (the post script refuses the window otherwise), which is the
 * settling that READY's count stands for. The output common mode is up by about 0.3 us at
-* ss, and the mismatch offsets then settle with about 80 ns.
-.param tsettle=0.81u twin=0.5u
+* ss, and the mismatch offsets then settle with about 80 ns. The model bench runs this
+* deck with its own tsettle (model/transient.py), hence a line each.
+.param tsettle=0.81u
+.param twin=0.5u
 * 30 ps: within 0.02 dB of gain and 0.2 dB of image rejection of a 20 ps run
 .param tstep=30p
 .param tedge_ck=60p

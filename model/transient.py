@@ -76,8 +76,17 @@ def bench_run(name, folder, header, netlist, timeout=1800, params=None, run_name
     run_ngspice(deck, folder, run_name or name, timeout)
 
 
+# The model's own transient opens its window at 0.55 us, before READY (0.80 us): the gain
+# that the model is held to needs settled outputs, not READY, and the rx bench's drift gate
+# (measure.rx) refuses a window whose outputs drift by more than 1% of the tone across it.
+# From 0.55 us the nominal runs drifted by 0.50% (tt) and 0.07% (ss), and the gain moved
+# under 0.05 dB from 0.35 us on (rx deck, window starts swept on 612b4d1's circuits).
+RECEIVER_SETTLE = "0.55u"
+
+
 def receiver_run(folder, header, netlist):
-    """The rx deck at the corner of `header`; returns the rx bench's figures."""
-    bench_run("rx", folder, header, netlist)
+    """The rx deck at the corner of `header`, its window opened at RECEIVER_SETTLE;
+    returns the rx bench's figures."""
+    bench_run("rx", folder, header, netlist, params={"tsettle": RECEIVER_SETTLE})
     params = read_params(os.path.join(folder, "rx_params.txt"), rx.PARAMS)
     return rx.figures(read(os.path.join(folder, "rx.dat"), rx.COLUMNS), params)
