@@ -337,3 +337,132 @@ and 28 with the datasheet.
        extracted quad: -0.054% with the ring, -0.058% without (a scratch layout), because
        Magic models the wiring's coupling but not the etch effects that the ring is for.
 
+
+Third review
+------------
+
+One reviewer read the model, the retimer, the sequencer with its benches and flow, and the
+rx and lo benches, reran some of them in scratch copies, read a CI run, and tried the
+README's commands in a new shell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 29
+     - The check of the model's direct image ratio against the transistors runs where
+       both read near 60 dB, so its -50 dBc bar accepts any model figure from 47 dB up.
+     - serious
+     - The image bench's samples with the clock at the stated tolerance, where the image
+       sits near 30 dB; the interval that the bar accepts printed.
+     - Not built yet: the image bench still runs ss samples 1 and 2 with the nominal
+       clock (``signoff/pending``, ``review_case_29``).
+   * - 30
+     - READY's count of 17 reference cycles is 0.71 us only at 24 MHz; at 50 MHz READY
+       came at 0.40 us on a baseband still drifting 6.8%.
+     - serious
+     - The count from a reference-frequency parameter and the measured settling with
+       margin; the supported CLK range stated; rx_ready at the fastest reference.
+     - Not built yet (``review_case_30``).
+   * - 31
+     - The model's switch-offset term is never fed, so its leakage is the TIAs' offset
+       alone.
+     - serious
+     - Each switch's offset per corner and sample into the harmonic transfer function,
+       and its spread in the Monte Carlo; model and transistor leakage side by side.
+     - Not built yet (``review_case_31``).
+   * - 32
+     - CI spent 190 processor-minutes against about 150: the model bench repeats whole
+       rx runs, the retimer clocks through every whole-receiver run, and the image
+       bench's long runs start last.
+     - serious
+     - Every bench simulates Magic's extraction of the quad with each transistor's
+       fingers merged into one device (200 fingers to 18 devices, ``layout/reduce.py``); the
+       model bench's own rx run and the match bench open their window at 0.55 us behind
+       the drift gate; the image rows come first among the project's own, so that its
+       runs start early. Gating the retimer's clock saved no processor time: with all
+       its devices in the circuit and its clocks held, the rx deck at tt took 203 s
+       against 201 s clocked (scratch copies of the CI deck, the same hour), because
+       ngspice evaluates every device at every iteration, toggling or not; the gate
+       stays with the clock-power case 35.
+     - ``.ci/run`` prints the sign-off processor time and the wall time (README).
+   * - 33
+     - After ``.ci/run``, the README's ``make test`` fails in a new shell: the virtual
+       environment is on CI's PATH only.
+     - moderate
+     - The Makefile puts ``build/venv/bin`` first on PATH where it exists, and
+       ``make setup`` makes it.
+     - The README's commands in a new shell on a clean clone (README).
+   * - 34
+     - The missed stretch rows (S11 and the noise figure) are in no list, with no
+       recorded attempt.
+     - moderate
+     - Both in ``signoff/pending`` with their best figures; an analysis and up to three
+       recorded attempts each.
+     - The rows are listed; the analysis and attempts are not done yet
+       (``s11_stretch``, ``noise_figure_stretch``).
+   * - 35
+     - The clock input draws 0.383 mW beside the rail's 5.72 mW, and with EN low LO1
+       and LO2 keep toggling.
+     - minor
+     - The retimer's clock gated; rail and clock power in each state in the datasheet;
+       a power-down mode.
+     - Not built yet (``review_case_35``).
+
+Review of the clock conditioner and power-down plan
+---------------------------------------------------
+
+One reviewer read the specification, the plan's clock input, power-down and budget
+sections and the netlists and benches, and worked the cases by hand. None of these parts
+is built yet; each case stands in ``signoff/pending`` under its number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 36
+     - Trimming one clock phase's edge equalises the pulse widths but moves the I
+       centres by half the duty error: 26.6 dB at 53% duty with perfect matching.
+     - serious
+     - Trim one edge type of a single-ended clock made from the inputs' crossing, then
+       split it into CKP and CKN, so that the trim moves CKP's fall and CKN's rise
+       together.
+     - Not built yet (``review_case_36``).
+   * - 37
+     - A conditioner that drives the clock lines from the rail puts the power row at
+       about 6.4 mW at tt against 6.
+     - serious
+     - Resize the LO chain for least power first; the conditioner's power on its own
+       line.
+     - Not built yet (``review_case_37``).
+   * - 38
+     - A held analog trim drifts about 1.6 ps/ms at ff, 70 C, so it wakes at one end of
+       its range.
+     - moderate
+     - A digital trim code that holds, or the integrator reset to mid-range before the
+       clock stops, with READY's count covering a full acquisition.
+     - Not built yet (``review_case_38``).
+   * - 39
+     - The conditioner, the power-down runs and longer lo runs add 60 to 100
+       processor-minutes to CI.
+     - serious
+     - Idle current and wake-up from the rx runs that CI makes anyway; the savings of
+       case 32 first.
+     - Not built yet (``review_case_39``).
+   * - 40
+     - A stopped clock keeps path 1 or path 2 on through power-down, since one CKP slice
+       and one CKN slice are enabled in every divider state.
+     - serious
+     - Hold both clock lines low with the same gate on each, or give all four slices
+       the power-down input; every switch gate under 0.1 V.
+     - Not built yet (``review_case_40``).
