@@ -598,12 +598,13 @@ Slow set at ss
 Sign-off and CI
 ---------------
 
-CI over its processor-time aim (open)
+CI over its processor-time aim (see the entry below)
    With the sequencer in the whole-receiver runs, the CI on commit ebc1679 spent 190.0
    processor-minutes in sign-off against the aim of about 150 (148.6 before). The retimer's
    55 clocked devices cost about 18% of each whole-receiver run (0.3 us scratch copies of
    the rx deck at tt: 53.0 s with ``rstsync``, 44.8 s without), the later window 5%, and
-   the bridges and Icarus about 4%. A retimer with fewer devices is the fix; not done yet.
+   the bridges and Icarus about 4%. A retimer with fewer devices was the fix named then;
+   the entry below finds the larger cause in the quad's netlist.
 
 
 Lock check failed beside the locked limits
@@ -617,12 +618,23 @@ Lock check failed beside the locked limits
    The clean-clone check is run from a clone placed beside the locked folder, as CI
    places it.
 
-CI processor time far over its aim (open)
+CI processor time far over its aim (open: 185.5 processor-minutes against about 150)
    The CI run on commit 612b4d1 spent 315.8 processor-minutes and 60.1 minutes of wall
    time on 8 cores (190.0 and 36.2 on ebc1679), so a 2-core machine would need about
    160 minutes. Run alone after CI, the rx deck at tt took 366 s with the present quad and
-   TIA reference against 343 s with those of d471127, and the lo bench took the same time
-   with both, so the circuits add about 7%. The 32 tia runs of the two crossing rows add
-   a little more; most of the rise came with the machine's speed and load in that run. The
-   retimer's clock gated after its release, a shorter transistor run in the model bench
-   and the long benches started first are not done yet.
+   TIA reference against 343 s with those of d471127, so the circuits added about 7%; the
+   rest came with the machine's speed and load in that run. The cause of the high base
+   was the quad's netlist: Magic writes each finger as a device, 200 fingers for 18
+   transistors, and ngspice evaluates every device at every iteration (load time was 70%
+   of an rx run). Scratch copies of the CI deck at tt, a few at a time: 294 s as extracted,
+   186 to 201 s with the fingers merged, 178 s with the quad's schematic, 239 s without the
+   retimer, and 203 s with the retimer in place but its clocks held. So the retimer costs
+   by its device count, not by its toggling, and gating its clock buys no processor time.
+   Fix: ``layout/reduce.py`` merges the fingers that share their nets, model, width and
+   length into one device with nf and the summed widths and junction areas, and
+   cuniq.toml's quad takes that netlist, which signoff matches against the schematic.
+   Gain moved 0.001 dB and power 0.1% at tt; Ron at ss 16.36 against 16.45 ohm. The model
+   bench's rx run and the match bench open their window at 0.55 us behind the drift gate,
+   and the image bench's rows come first so that its long runs start early. The CI run on
+   85d8882 took 29.0 minutes and 185.5 processor-minutes, still over the aim of about 150;
+   the tia bench's 83 runs (1973 s) are now the second largest share after rx.

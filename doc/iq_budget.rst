@@ -4,7 +4,7 @@ I/Q error budget
 .. This file is generated: the table below is the output of
    ``python3 -m measure.iq_budget build/signoff/cuniq/spec/rx build/signoff/cuniq/spec/tia``
    run on the folders of ``signoff run signoff/cuniq.toml`` in the ``.ci/run`` on commit
-   612b4d1 (clean clone beside the locked limits). Only this header is written by hand.
+   85d8882 (clean clone beside the locked limits). Only this header is written by hand.
 
 The receiver's I/Q error at ss, 1.3 V, 0 C over the 16 fixed-seed mismatch samples, from
 settled windows, with the quad extracted from its layout. The budget is a sigma of at
@@ -15,7 +15,7 @@ devices, so it is compared by sigma, not sample by sample). The largest errors o
 one sample, read from the same post logs, are 1.07% in gain and 0.46 degree in phase.
 The model's Monte Carlo at ss (model bench, same run) gives 0.67% and 0.30 degree.
 
-From 16 samples of the rx bench; worst image rejection 44.0 dB, median 47.4 dB.
+From 16 samples of the rx bench; worst image rejection 43.4 dB, median 49.8 dB.
 
 .. list-table::
    :header-rows: 1
@@ -25,20 +25,20 @@ From 16 samples of the rx bench; worst image rejection 44.0 dB, median 47.4 dB.
      - phase error sigma (deg)
      - how it was taken
    * - whole receiver
-     - 0.63
-     - 0.19
+     - 0.48
+     - 0.28
      - I against Q on the wanted tone, fitted with DC and drift
    * - LO pulse widths and centres
-     - 0.56 (width)
+     - 0.52 (width)
      - 0.17 (centre)
      - Q's pulses against I's at the switch turn-on level, from the switch gates
    * - switches and TIAs (what the pulses leave)
-     - 0.42
-     - 0.13
+     - 0.26
+     - 0.16
      - the receiver's error less its fitted share on the pulse figures
    * - TIAs alone (tia bench)
      - 0.33
      - 0.18
      - I-minus-Q closed-loop transimpedance at 2 MHz, both TIAs on one bias branch
 
-Gain error against width error: slope 0.82, correlation 0.74. Phase error against centre error: slope 0.82, correlation 0.74.
+Gain error against width error: slope 0.78, correlation 0.85. Phase error against centre error: slope 1.33, correlation 0.82.
