@@ -23,6 +23,10 @@ CUNIQ image tone: the wanted tone alone, then the image tone alone, through the 
 .csparam tsettle={tsettle}
 .csparam twin={twin}
 .csparam image_tone={image_tone}
+* the bench clock's duty and skew (benches/receiver.inc), which model.image sets for a run
+* at the clock tolerance and reads back
+.csparam ck_duty={ck_duty}
+.csparam ck_skew={ck_skew}
 
 * balun: antiphase halves of the 100 ohm source around a floating centre
 vrfpw rf_wp cm sin(0 {arf_w/2} {fw})
@@ -55,8 +59,12 @@ if image_tone = 0
   echo "arf $&arf_level" >> image_params.txt
   echo "tsettle $&tsettle" >> image_params.txt
   echo "twin $&twin" >> image_params.txt
+  echo "ck_duty $&ck_duty" >> image_params.txt
+  echo "ck_skew $&ck_skew" >> image_params.txt
 else
   wrdata image_image.dat v(oip) v(oin) v(oqp) v(oqn)
+  echo "ck_duty $&ck_duty" > image_image_params.txt
+  echo "ck_skew $&ck_skew" >> image_image_params.txt
 end
 .endc
 .end

@@ -45,6 +45,8 @@ def model_figures(parameters):
     receiver = from_blocks(parameters)
     out = {f"model_{name}": value for name, value in corner_figures(receiver).items()
            if name != "leak_dbm" or math.isfinite(value)}
+    out["switch_offset_i_uv"] = 1e6 * receiver.switch_offset[0]
+    out["switch_offset_q_uv"] = 1e6 * receiver.switch_offset[1]
     tia_noise = [float(np.interp(2e6, parameters["noise"]["freq"], parameters["noise"]["tia_out_v2_hz"]))] * 2
     out["nf_db"], parts = noise.noise_figure_db(receiver, tia_noise, float(parameters["temp"]))
     for name, share in parts.items():
@@ -63,6 +65,7 @@ def statistics(receiver, parameters):
     out["sigma_tia_y_pct"] = 100 * sigmas.tia_y
     out["sigma_tia_z_pct"] = 100 * sigmas.tia_z
     out["sigma_tia_vos_mv"] = 1e3 * sigmas.offset
+    out["sigma_switch_offset_uv"] = 1e6 * sigmas.switch_offset
     r_switch = montecarlo.switch_resistances(parameters)
     errors = montecarlo.draw_errors(sigmas, MC_DRAWS)
     result = montecarlo.run(receiver, r_switch, errors)
@@ -102,6 +105,7 @@ def compute(folder):
     out.update(statistics(receiver, parameters))
     with_offset = receiver.copy()
     with_offset.tia = [receiver.tia[0].scaled(1.0, 1.0, 1e-3), receiver.tia[1].scaled(1.0, 1.0, 0.0)]
+    with_offset.switch_offset[:] = 0.0
     out["port_per_tia_offset"] = port_offset_ratio(with_offset)
     transistors = receiver_run(os.path.join(folder, "rx"), env["header"], env["netlist"])
     out["cg_tr_db"] = transistors["cg_db"]

@@ -14,7 +14,8 @@ Decks:
   lo     the whole receiver clocked as on the lo bench, IBIAS open (the TIAs unbiased),
          RF held at 0.30 V +/- dv, baseband held at 0.30 V by ammeters. dv flips sign
          between two windows of whole fs periods, so g(t) = (i_before - i_after) / (2 dv)
-         with the gate feedthrough cancelled.
+         with the gate feedthrough cancelled. The RF sources' currents, less their dv
+         part, are the charge that the switches themselves push into the port.
   tia    the whole receiver, clocks low and RST high, so every switch is off: op, then AC
          with a Norton drive at each baseband pair, which holds the TIA, the path
          capacitors and their parasitics together.
@@ -45,6 +46,9 @@ Layout of the result (SI units; complex numbers as [re, im]):
   ron_vs_vcm {vcm, 1p..4n}
   lo_power_w: LO chain supply (div2, phasegen, final inverters) over whole fs periods
   lo_pulse_spread {centre_s, width_s}: largest pulse-to-pulse spread over the switches
+  port_feedthrough_a: [re, im] of the Fourier coefficients, n = 0..40, of the differential
+      current (i(vrfp) - i(vrfn)) / 2 that the switches push into the held RF port at
+      no signal (charge injection and gate feedthrough), t from switch 1p's centre
   tia {i, q: freq, yin, h, yin2m, h2m, yin20m, h20m, vos_v, vicm_v, vocm_v}
       yin = i_d / v_d at the baseband pair (i_d into BIP and out of BIN, v_d = BIP - BIN,
       path capacitors included), h = (OUTP - OUTN) / v_d;
@@ -52,7 +56,8 @@ Layout of the result (SI units; complex numbers as [re, im]):
       also OUTP - OUTN): the OTA's input offset under unity DC feedback
   noise {freq, tia_out_v2_hz, rbb_ohm, rpoly_ohm, rpoly_ratio_4ktr, quiet_v2_hz}
   mismatch [{seed, switch {1p..4n: as above},
-             bb_diff_cap_f, lo_power_w, tia {i, q: as above}}]
+             bb_diff_cap_f, lo_power_w, lo_pulse_spread, port_feedthrough_a,
+             tia {i, q: as above}}]
   cpu_s: ngspice CPU time of the whole run
 """
 
@@ -103,6 +108,10 @@ LO_TMAX = 4e-12  # 2 ps moves widths by 0.04 ps, centres by none
 LO_GRID = 0.1e-12
 G_MIN_S = 1e-3  # a pulse below this peak conductance is no pulse
 HARMONICS = 8  # Fourier coefficients of g(t) kept, orders 0 to 8
+# orders of the switches' current into the port kept, as many as the model solves; the fs
+# leakage of that current alone moved by up to 0.4 dB from 8 orders to 40, and by under
+# 0.01 dB from 32 to 40 (ss nominal, samples 3 and 15)
+PORT_HARMONICS = 40
 
 
 class BlockError(Exception):
@@ -304,7 +313,8 @@ def lo_switches(table, start, periods, dv, period=T_LO, step=LO_GRID):
 
     The window [start, start + periods T) and the one (periods + 1) T later carry +dv
     and -dv; both are taken as periodic, so a pulse that crosses the window's end is
-    joined from its two ends.
+    joined from its two ends. Returns the switches, the pulses' spread, and switch 1p's
+    centre in periods after `start`, the time origin of the coefficients.
     """
     time = table["scale"]
     later = start + (periods + 1) * period
@@ -354,7 +364,28 @@ def lo_switches(table, start, periods, dv, period=T_LO, step=LO_GRID):
                           "area_s_s": float(np.mean(g_on * width)),
                           "centre_periods": nominal + relative,
                           "g_harmonics_s": [[float(c.real), float(c.imag)] for c in harmonics]}
-    return result, {"centre_s": spread_centre, "width_s": spread_width}
+    return result, {"centre_s": spread_centre, "width_s": spread_width}, reference
+
+
+def port_feedthrough(table, start, periods, reference, period=T_LO, step=LO_GRID):
+    """Fourier coefficients of the current that the switches push into the held RF port
+    at no signal, orders 0 to PORT_HARMONICS, with the time origin at switch 1p's centre.
+
+    The current is the differential one, (i(vrfp) - i(vrfn)) / 2, so a charge that reaches
+    RFP and RFN alike is left out. Its part blind to dv is the mean of the two windows,
+    whose dv parts cancel.
+    """
+    time = table["scale"]
+    later = start + (periods + 1) * period
+    count = int(round(periods * period / step))
+    tau = np.arange(count) * step
+    if time[0] > start + 1e-15 or time[-1] < later + count * step - 1e-15:
+        raise BlockError(f"the run covers {time[0]:.4g} to {time[-1]:.4g} s, short of the windows")
+    differential = (table["i(vrfp)"] - table["i(vrfn)"]) / 2
+    current = (np.interp(start + tau, time, differential) + np.interp(later + tau, time, differential)) / 2
+    orders = np.arange(PORT_HARMONICS + 1)
+    rotor = np.exp(-2j * np.pi * np.outer(orders, tau / period - reference))
+    return rotor @ current / count
 
 
 def lo_figures(path, vdd, ck_duty=0.5, dv=LO_DV):
@@ -362,7 +393,7 @@ def lo_figures(path, vdd, ck_duty=0.5, dv=LO_DV):
     names = ["i(vsup)"] + [f"i(v{node})" for node in BB_SWITCHES]
     table = read_table(path, names)
     start, _, _ = lo_timing(ck_duty)
-    switches, spread = lo_switches(table, start, LO_PERIODS, dv)
+    switches, spread, _ = lo_switches(table, start, LO_PERIODS, dv)
     time = table["scale"]
     stop = start + LO_PERIODS * T_LO
     grid = np.linspace(start, stop, 20001)
@@ -371,6 +402,17 @@ def lo_figures(path, vdd, ck_duty=0.5, dv=LO_DV):
     if not power > 0:
         raise BlockError(f"{path}: LO chain power {power:.3g} W")
     return switches, spread, power
+
+
+def lo_port(path, ck_duty=0.5, dv=LO_DV):
+    """The switches' differential current into the held RF port (port_feedthrough) from
+    the lo deck's wrdata file, as [re, im] pairs."""
+    names = [f"i(v{node})" for node in BB_SWITCHES] + ["i(vrfp)", "i(vrfn)"]
+    table = read_table(path, names)
+    start, _, _ = lo_timing(ck_duty)
+    _, _, reference = lo_switches(table, start, LO_PERIODS, dv)
+    harmonics = port_feedthrough(table, start, LO_PERIODS, reference)
+    return [[float(c.real), float(c.imag)] for c in harmonics]
 
 
 def tia_figures(folder, log):
@@ -488,7 +530,8 @@ def run(folder, header, netlist, vdd, temp, corner, seeds=SEEDS, jobs=1, ck_duty
                                TSTOP=f"{stop:.6e}", TMAX=f"{LO_TMAX:.3e}", OUT=out))
         log = run_deck(out, "lo", text)
         read_echoes(log, ["lo_done"])
-        return lo_figures(os.path.join(out, "lo.dat"), vdd, ck_duty)
+        data = os.path.join(out, "lo.dat")
+        return lo_figures(data, vdd, ck_duty) + (lo_port(data, ck_duty),)
 
     def tia(seed):
         out = where(seed, "tia")
@@ -517,7 +560,7 @@ def run(folder, header, netlist, vdd, temp, corner, seeds=SEEDS, jobs=1, ck_duty
         futures[("noise", None)] = pool.submit(noise, rbb)
         results = {key: future.result() for key, future in futures.items()}
 
-    switches, spread, power = results[("lo", None)]
+    switches, spread, power, port = results[("lo", None)]
     blocks = {
         "corner": corner, "vdd": vdd, "temp": temp, "f_lo": F_LO,
         "lo_clock": {"duty": ck_duty, "skew_s": ck_skew},
@@ -529,19 +572,21 @@ def run(folder, header, netlist, vdd, temp, corner, seeds=SEEDS, jobs=1, ck_duty
         "ron_vs_vcm": quad_nominal["ron_vs_vcm"],
         "lo_power_w": power,
         "lo_pulse_spread": spread,
+        "port_feedthrough_a": port,
         "tia": results[("tia", None)],
         "noise": results[("noise", None)],
         "mismatch": [],
     }
     for seed in seeds:
         q = results[("quad", seed)]
-        s, sp, p = results[("lo", seed)]
+        s, sp, p, pf = results[("lo", seed)]
         blocks["mismatch"].append({
             "seed": seed,
             "switch": {k: switch_entry(q["ron_ohm"][k], s[k]) for k in SWITCHES},
             "bb_diff_cap_f": q["bb_diff_cap_f"],
             "lo_power_w": p,
             "lo_pulse_spread": sp,
+            "port_feedthrough_a": pf,
             "tia": results[("tia", seed)],
         })
     check_drawn(blocks)

@@ -131,3 +131,16 @@ def solve_offsets(receiver, harmonics):
     for pair in (0, 1):
         rhs[(1 + pair) * size + centre] -= receiver.tia[pair].admittance(0.0) * receiver.tia[pair].offset
     return Solution(receiver, 0.0, harmonics, np.linalg.solve(matrix, rhs), np.zeros(size))
+
+
+def solve_port_current(receiver, current, harmonics=HARMONICS):
+    """DC response to a periodic current pushed into the RF port, with the source, the
+    offsets and the switch offsets at zero. current[m] is its coefficient at m w_LO for
+    m = 0..M; the current is real, so order -m carries the conjugate."""
+    matrix, _, _ = system(receiver, 0.0, harmonics)
+    size = 2 * harmonics + 1
+    rhs = np.zeros(3 * size, dtype=complex)
+    highest = min(len(current) - 1, harmonics)
+    for order in range(-highest, highest + 1):
+        rhs[harmonics + order] += current[order] if order >= 0 else np.conj(current[-order])
+    return Solution(receiver, 0.0, harmonics, np.linalg.solve(matrix, rhs), np.zeros(size))

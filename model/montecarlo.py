@@ -1,7 +1,7 @@
 """Monte Carlo of image rejection and fs leakage over mismatch draws, compiled with numba.
 
-Each draw moves every switch's resistance, every path's pulse width and centre, and each
-TIA's input admittance, transfer and offset, by Gaussian amounts whose sigmas come from
+Each draw moves every switch's resistance, every path's pulse width, centre and offset, and
+each TIA's input admittance, transfer and offset, by Gaussian amounts whose sigmas come from
 the fixed-seed mismatch runs of the block decks (model.blocks). The node equations are
 those of model.htf, rebuilt for every draw; the draws themselves come from numpy's
 generator with a fixed seed, so a run repeats exactly.
@@ -13,7 +13,7 @@ import numpy as np
 from numba import njit
 
 from .htf import HARMONICS, PAIR, SIGN
-from .receiver import SWITCHES, ParameterError, gate_timing, number
+from .receiver import SWITCHES, ParameterError, from_blocks, gate_timing, number, port_current, switch_offsets
 
 DRAW_SEED = 16
 KEYS = ("yin2m", "h2m")
@@ -69,7 +69,7 @@ def _irr_db(i_tone, q_tone):
 
 @njit(cache=True)
 def _draws(r_switch, width, centre, d_ron, d_width, d_centre, y_factor, h_factor, offsets,
-           period, edge, c_rf, source_ohm, omega_tone, cap_tone, tia_tone, h_tone,
+           path_offsets, period, edge, c_rf, source_ohm, omega_tone, cap_tone, tia_tone, h_tone,
            omega_dc, cap_dc, tia_dc, harmonics, pair_of, sign_of):
     count = d_ron.shape[0]
     size = 2 * harmonics + 1
@@ -116,6 +116,12 @@ def _draws(r_switch, width, centre, d_ron, d_width, d_centre, y_factor, h_factor
         # offsets at DC
         matrix = _matrix(gates, r_path, omega_dc, c_rf, source_ohm, pair_dc, harmonics, pair_of, sign_of)
         rhs_dc = np.zeros(3 * size, dtype=np.complex128)
+        for path in range(4):
+            pair = (1 + pair_of[path]) * size
+            for n in range(size):
+                injected = path_offsets[draw, path] / r_path[path] * gates[path, n + harmonics]
+                rhs_dc[n] += sign_of[path] * injected
+                rhs_dc[pair + n] += injected
         for pair in range(2):
             rhs_dc[(1 + pair) * size + harmonics] -= y_factor[draw, pair] * tia_dc[pair, harmonics] * offsets[draw, pair]
         nodes_dc = np.linalg.solve(matrix, rhs_dc)
@@ -132,17 +138,18 @@ class Sigmas:
     ron: relative, of each switch's resistance; width, centre: seconds, of each path's
     pulse; tia_y, tia_z: of the real and of the imaginary part of the Q TIA's relative
     input admittance and transimpedance against the I TIA's; offset: volts, of each TIA's
-    input offset.
+    input offset; switch_offset: volts, of each path's series offset.
     """
 
-    def __init__(self, ron, width, centre, tia_y, tia_z, offset):
+    def __init__(self, ron, width, centre, tia_y, tia_z, offset, switch_offset=0.0):
         self.ron = float(ron)
         self.width = float(width)
         self.centre = float(centre)
         self.tia_y = float(tia_y)
         self.tia_z = float(tia_z)
         self.offset = float(offset)
-        for name in ("ron", "width", "centre", "tia_y", "tia_z", "offset"):
+        self.switch_offset = float(switch_offset)
+        for name in ("ron", "width", "centre", "tia_y", "tia_z", "offset", "switch_offset"):
             value = getattr(self, name)
             if not math.isfinite(value) or value < 0:
                 raise ValueError(f"sigma {name} must be finite and not negative")
@@ -162,7 +169,9 @@ def draw_errors(sigmas, count, seed=DRAW_SEED):
     h_factor[:, 1] = y_factor[:, 1] * (1 + sigmas.tia_z * (generator.standard_normal(count)
                                                            + 1j * generator.standard_normal(count)))
     offsets = sigmas.offset * generator.standard_normal((count, 2))
-    return d_ron, d_width, d_centre, y_factor, h_factor, offsets
+    # drawn last, so that the draws above stay those of the model without switch offsets
+    path_offsets = sigmas.switch_offset * generator.standard_normal((count, 4))
+    return d_ron, d_width, d_centre, y_factor, h_factor, offsets, path_offsets
 
 
 def run(receiver, r_switch, errors, offset_hz=2e6, harmonics=HARMONICS, duty_error=0.0, skew=0.0):
@@ -183,9 +192,10 @@ def run(receiver, r_switch, errors, offset_hz=2e6, harmonics=HARMONICS, duty_err
     tia_dc = np.array([tia.admittance(omega_dc) for tia in receiver.tia])
     h_tone = np.array([tia.transfer(2 * math.pi * offset_hz) for tia in receiver.tia], dtype=complex)
     offsets = errors[5] + np.array([tia.offset for tia in receiver.tia])[None, :]
+    path_offsets = errors[6] + receiver.switch_offset[None, :]
     results = _draws(np.asarray(r_switch, dtype=float), clocked.width, clocked.centre,
                      errors[0], errors[1], errors[2], errors[3], errors[4], offsets,
-                     period, receiver.edge, receiver.c_rf, receiver.source_ohm,
+                     path_offsets, period, receiver.edge, receiver.c_rf, receiver.source_ohm,
                      omega_tone, cap_tone, tia_tone, h_tone, omega_dc, cap_dc, tia_dc,
                      harmonics, PAIR, SIGN)
     names = ("irr_db", "irr_direct_db", "leak_dbm", "gain_err_pct", "phase_err_deg")
@@ -200,8 +210,11 @@ def sigmas_from_blocks(blocks):
     shifts no path against another; of the Q TIA's input admittance and transimpedance
     (transfer over admittance) at 2 MHz against the I TIA's, since the shared bias branch
     moves both TIAs alike and the OTA's gain moves admittance and transfer together while
-    the transimpedance rests on the feedback network; and of each TIA's offset.
-    Correlations between paths are not kept.
+    the transimpedance rests on the feedback network; of each TIA's offset; and of the
+    path offsets' sums e_1 + e_3 and e_2 + e_4 (model.receiver.switch_offsets), against
+    the nominal run's, each taken in the nominal receiver, since the port sees nothing else
+    of them. A path's own sigma is that of a sum over the square root of two. Correlations
+    between paths are not kept.
     """
     seeds = blocks.get("mismatch")
     if not isinstance(seeds, list) or len(seeds) < 2:
@@ -215,11 +228,13 @@ def sigmas_from_blocks(blocks):
             raise ParameterError(f"missing switch.{name}") from None
 
     nominal = {name: timing(blocks, name) for name in SWITCHES}
+    receiver = from_blocks(blocks)
+    offsets_nominal = receiver.switch_offset
     try:
         ratio = {key: complex(*blocks["tia"]["q"][key]) / complex(*blocks["tia"]["i"][key]) for key in KEYS}
     except (KeyError, TypeError, ValueError, ZeroDivisionError):
         raise ParameterError("missing or garbled tia figures at 2 MHz") from None
-    ron, width, centre, tia_y, tia_z, offset = [], [], [], [], [], []
+    ron, width, centre, tia_y, tia_z, offset, sums = [], [], [], [], [], [], []
     for index, seed in enumerate(seeds):
         label = f"mismatch.{index}"
         moved = [number(seed, "switch", name, "ron_ohm") / number(blocks, "switch", name, "ron_ohm") - 1
@@ -243,13 +258,16 @@ def sigmas_from_blocks(blocks):
         tia_y.extend([admittance.real - 1, admittance.imag])
         tia_z.extend([transimpedance.real - 1, transimpedance.imag])
         offset.extend(number(seed, "tia", pair, "vos_v") for pair in ("i", "q"))
+        moved = switch_offsets(port_current(seed, label), receiver) - offsets_nominal
+        sums.extend([moved[0] + moved[2], moved[1] + moved[3]])
 
     def rms(values, count=None):
         # a set of `count` values less its mean keeps (count - 1)/count of the variance
         scale = 1.0 if count is None else count / (count - 1)
         return float(np.sqrt(np.mean(np.square(values)) * scale))
 
-    return Sigmas(rms(ron, 8), rms(width, 4), rms(centre, 4), rms(tia_y), rms(tia_z), rms(offset))
+    return Sigmas(rms(ron, 8), rms(width, 4), rms(centre, 4), rms(tia_y), rms(tia_z), rms(offset),
+                  rms(sums) / math.sqrt(2))
 
 
 def switch_resistances(blocks):

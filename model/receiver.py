@@ -11,6 +11,8 @@ import os
 
 import numpy as np
 
+from . import htf
+
 
 class ParameterError(Exception):
     """A parameter file is missing, garbled or lacks a value that the model needs."""
@@ -184,6 +186,38 @@ def gate_timing(switch, period):
     return width, centre, edge
 
 
+def switch_offsets(current, receiver, harmonics=htf.HARMONICS):
+    """Each path's offset, the DC source in series with it, from the current that the
+    switches push into the held RF port (the lo deck's port_feedthrough_a, orders 0..M).
+
+    The offsets put on the port the fs tone that this current puts there when it is pushed
+    into the receiver's own network (htf.solve_port_current). At fs paths 1 and 3 reach
+    the port in phase and paths 2 and 4 in quadrature with them, so the one complex tone
+    fixes e_1 + e_3 and e_2 + e_4 and nothing else; we split each sum evenly over its two
+    paths. The receiver's own offsets are left out.
+    """
+    bare = receiver.copy()
+    bare.tia = [tia.scaled(1.0, 1.0, 0.0) for tia in receiver.tia]
+    bare.switch_offset = np.zeros(4)
+    target = htf.solve_port_current(bare, current, harmonics).port(1)
+    columns = []
+    for offsets in ([1.0, 0.0, 1.0, 0.0], [0.0, 1.0, 0.0, 1.0]):
+        trial = bare.copy()
+        trial.switch_offset = np.array(offsets)
+        columns.append(htf.solve_offsets(trial, harmonics).port(1))
+    matrix = np.array([[column.real for column in columns], [column.imag for column in columns]])
+    offset_i, offset_q = np.linalg.solve(matrix, [target.real, target.imag])
+    return np.array([offset_i, offset_q, offset_i, offset_q])
+
+
+def port_current(table, name):
+    """A table's port_feedthrough_a, the lo deck's current into the held port."""
+    harmonics = complex_table(table, "port_feedthrough_a")
+    if len(harmonics) < 2:
+        raise ParameterError(f"{name}: port_feedthrough_a holds no fs coefficient")
+    return harmonics
+
+
 def from_blocks(blocks, source_ohm=100.0):
     """A receiver from the block simulations of one corner (the dict of model.blocks).
 
@@ -213,6 +247,7 @@ def from_blocks(blocks, source_ohm=100.0):
     for path in range(1, 4):
         target = centre[0] + path * period / 4
         centre[path] = target + ((centre[path] - target + period / 2) % period - period / 2)
+    edge = float(np.mean(edges))
     c_rf = (number(blocks, "rf_cap_f", "rfp") + number(blocks, "rf_cap_f", "rfn")) / 4
     # the tia deck measures each pair in the receiver with the switches off, so its table
     # holds the path capacitors and parasitics with the TIA
@@ -225,7 +260,9 @@ def from_blocks(blocks, source_ohm=100.0):
             raise ParameterError(f"missing or garbled tia.{pair}.freq") from None
         tia.append(Tia(freq, complex_table(blocks, "tia", pair, "yin"), complex_table(blocks, "tia", pair, "h"),
                        number(blocks, "tia", pair, "vos_v")))
-    return Receiver(f_lo, source_ohm, c_rf, r_path, width, centre, c_pair, tia, edge=float(np.mean(edges)))
+    receiver = Receiver(f_lo, source_ohm, c_rf, r_path, width, centre, c_pair, tia, edge=edge)
+    receiver.switch_offset = switch_offsets(port_current(blocks, "blocks"), receiver)
+    return receiver
 
 
 def load_blocks(path):

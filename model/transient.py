@@ -57,13 +57,15 @@ def run_ngspice(deck, folder, name, timeout):
 
 
 def set_params(body, params):
-    """The deck's text with each `.param NAME=VALUE` line of `params` given a new value;
-    each name must have exactly one line of its own."""
+    """The deck's text with each NAME of `params` given a new value where a `.param` line
+    assigns it (alone, or beside others as in `.param ck_duty=0.5 ck_skew=0`); each name
+    must be assigned exactly once."""
     for name, value in params.items():
-        line = re.compile(rf"^\.param\s+{re.escape(name)}\s*=\s*\S+\s*$", re.MULTILINE)
-        body, count = line.subn(f".param {name}={value}", body)
+        assignment = re.compile(rf"^(\.param\s(?:.*\s)?){re.escape(name)}\s*=\s*(?:{{[^}}\n]*}}|[^\s{{}}]+)(?=\s|$)",
+                                re.MULTILINE)
+        body, count = assignment.subn(lambda match: f"{match.group(1)}{name}={value}", body)
         if count != 1:
-            raise SimulationError(f"the deck has {count} lines '.param {name}=...', not one")
+            raise SimulationError(f"the deck assigns '{name}' in {count} .param lines, not one")
     return body
 
 

@@ -106,3 +106,56 @@ def test_image_bench_fails_without_its_environment(tmp_path):
     result = subprocess.run([sys.executable, "-m", "model.image"], cwd=ROOT, env=env,
                             capture_output=True, text=True)
     assert result.returncode != 0 and "=" not in result.stdout
+
+
+# the model's bar at the clock tolerance
+
+def test_accepted_interval_ends_on_the_bar():
+    from model.image import accepted_interval, leakage_error_dbc
+
+    low, high = accepted_interval(33.0)
+    assert low < 33.0 < high
+    assert leakage_error_dbc(low, 33.0) == pytest.approx(-50.0, abs=1e-9)
+    assert leakage_error_dbc(high, 33.0) == pytest.approx(-50.0, abs=1e-9)
+    # 0.0224 of image against a band of 0.00316: 31.8 to 34.3 dB
+    assert (low, high) == pytest.approx((31.85, 34.32), abs=0.01)
+    for inside in (low + 0.05, high - 0.05):
+        assert leakage_error_dbc(inside, 33.0) < -50
+    for outside in (low - 0.1, high + 0.1, 200.0):
+        assert leakage_error_dbc(outside, 33.0) > -50
+
+
+def test_an_image_under_the_bar_accepts_any_model_above_its_low_end():
+    from model.image import accepted_interval, leakage_error_dbc
+
+    low, high = accepted_interval(60.0)
+    assert high == math.inf
+    assert leakage_error_dbc(200.0, 60.0) < -50
+    assert low == pytest.approx(-20 * math.log10(1e-3 + 10 ** -2.5), abs=1e-9)
+
+
+def test_clock_setting_from_the_row():
+    from model.image import clock_setting
+
+    # CKP high for 50.25% of the period and CKN 8 ps late unless the row says otherwise
+    assert clock_setting({}) == pytest.approx((0.5025, 8e-12), abs=1e-15)
+    assert clock_setting({"SIGNOFF_CK_DUTY": "0.5", "SIGNOFF_CK_SKEW": "0"}) == (0.5, 0.0)
+    assert clock_setting({"SIGNOFF_CK_DUTY": "0.4975", "SIGNOFF_CK_SKEW": "-8e-12"}) == (0.4975, -8e-12)
+    for env in ({"SIGNOFF_CK_DUTY": "half"}, {"SIGNOFF_CK_SKEW": "nan"}, {"SIGNOFF_CK_DUTY": "0.7"},
+                {"SIGNOFF_CK_SKEW": "1e-9"}):
+        with pytest.raises(ValueError):
+            clock_setting(env)
+
+
+def test_deck_must_report_the_clock_it_was_given(tmp_path):
+    from model.image import check_clock
+
+    (tmp_path / "image_params.txt").write_text("fs 4.02e8\nck_duty 0.5025\nck_skew 8e-12\n")
+    (tmp_path / "image_image_params.txt").write_text("ck_duty 0.5025\nck_skew 8e-12\n")
+    check_clock(str(tmp_path), 0.5025, 8e-12)
+    (tmp_path / "image_image_params.txt").write_text("ck_duty 0.5\nck_skew 0\n")
+    with pytest.raises(ValueError, match="image_image_params"):
+        check_clock(str(tmp_path), 0.5025, 8e-12)
+    (tmp_path / "image_image_params.txt").unlink()
+    with pytest.raises(WaveformError):
+        check_clock(str(tmp_path), 0.5025, 8e-12)

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from measure import iq
-from model import clock, figures, montecarlo, noise
-from model.receiver import ParameterError, Receiver, Tia, from_blocks, gate_timing, load_blocks
+from model import blocks, clock, figures, htf, montecarlo, noise
+from model.receiver import ParameterError, Receiver, Tia, from_blocks, gate_timing, load_blocks, switch_offsets
 
 F_LO = 402e6
 T = 1 / F_LO
@@ -62,6 +62,134 @@ def test_tia_offset_reaches_port_at_ss():
     ratio = figures.port_offset_ratio(ideal(r_path=40.0, offset=1e-3))
     assert ratio == pytest.approx(0.9003 * 100 / 140, rel=0.002)
     assert 1e3 * ratio * 1e-3 == pytest.approx(0.64, abs=0.01)
+
+
+# switch offsets: with a virtual ground and one path on at a time (widths T/4, no edges,
+# no port capacitance) the port follows v_rf(t) = Rs/(Rs + R) sum_k s_k e_k p_k(t)
+
+def port_first_closed(receiver):
+    gates = htf.gate_coefficients(receiver.width, receiver.centre, T, 1)[:, 3]
+    share = receiver.source_ohm / (receiver.source_ohm + receiver.r_path[0])
+    return share * np.sum(htf.SIGN * receiver.switch_offset * gates)
+
+
+def test_one_path_offset_leaks_through_its_first_harmonic():
+    receiver = ideal()
+    receiver.switch_offset = np.array([1e-3, 0.0, 0.0, 0.0])
+    port = htf.solve_offsets(receiver, 40).port(1)
+    # P_1[1] = sin(pi/4)/pi, real with path 1 centred at zero
+    amplitude = 2 * 100 / 140 * 1e-3 * math.sin(math.pi / 4) / math.pi
+    assert port == pytest.approx(amplitude / 2, rel=1e-4)
+    assert figures.leakage_dbm(receiver) == pytest.approx(10 * math.log10(amplitude ** 2 / 200 / 1e-3), abs=1e-3)
+
+
+@pytest.mark.parametrize("offsets, size", [([1, 0, 1, 0], 2.0), ([1, 0, -1, 0], 0.0), ([0, 1, 0, 0], 1.0),
+                                           ([0, -1, 0, 0], 1.0), ([1, 1, 0, 0], math.sqrt(2)),
+                                           ([0, 1, 0, 1], 2.0), ([1, 1, -1, -1], 0.0)])
+def test_path_offsets_meet_on_the_port_by_their_place(offsets, size):
+    # I paths 1 and 3 add in phase, Q paths 2 and 4 in quadrature with them
+    receiver = ideal()
+    receiver.switch_offset = 1e-3 * np.array(offsets, dtype=float)
+    port = htf.solve_offsets(receiver, 40).port(1)
+    single = 100 / 140 * 1e-3 * math.sin(math.pi / 4) / math.pi
+    assert port == pytest.approx(port_first_closed(receiver), abs=1e-4 * single)
+    assert abs(port) == pytest.approx(size * single, abs=1e-4 * single)
+
+
+def test_port_current_meets_the_port_and_the_paths_in_parallel():
+    # a virtual ground behind the one path that is on: the port sees Rs || R at every instant
+    receiver = ideal()
+    current = [0.0, 2e-7 * np.exp(0.7j), 1e-7, 5e-8j]
+    solution = htf.solve_port_current(receiver, current, 40)
+    for order in (1, 2, 3):
+        assert solution.port(order) == pytest.approx(current[order] * 100 * 40 / 140, rel=1e-4)
+        assert solution.port(-order) == pytest.approx(np.conj(current[order]) * 100 * 40 / 140, rel=1e-4)
+
+
+def test_offsets_from_a_port_current_in_closed_form():
+    # Rs/(Rs + R) P (e_1 + e_3 + j(e_2 + e_4)) against J Rs R/(Rs + R): e_i + j e_q = J R / (2 P)
+    receiver = ideal()
+    current = [0.0, 2e-7 * np.exp(0.7j), 1e-7, 5e-8j]
+    offsets = switch_offsets(current, receiver)
+    first = math.sin(math.pi / 4) / math.pi
+    expected = current[1] * 40 / (2 * first)
+    assert offsets == pytest.approx([expected.real, expected.imag, expected.real, expected.imag], rel=1e-4)
+
+
+def test_offsets_put_the_port_current_tone_on_the_port():
+    receiver = realistic()
+    current = [1e-9, 1e-7 * np.exp(0.3j), 6e-7 * np.exp(-1.2j), 1.4e-7j, 5e-8]
+    offsets = switch_offsets(current, receiver)
+    assert offsets[0] == offsets[2] and offsets[1] == offsets[3]
+    bare = receiver.copy()
+    bare.tia = [tia.scaled(1.0, 1.0, 0.0) for tia in receiver.tia]
+    expected = htf.solve_port_current(bare, current).port(1)
+    bare.switch_offset = offsets
+    assert htf.solve_offsets(bare, 40).port(1) == pytest.approx(expected, rel=1e-9)
+    # the receiver's own offsets leave the switch offsets alone
+    assert switch_offsets(current, bare) == pytest.approx(offsets, rel=1e-9)
+
+
+def current_for(table, offsets):
+    """The fs port current whose tone on the port these series path offsets give."""
+    table = dict(table, port_feedthrough_a=[[0.0, 0.0]] * 2)
+    receiver = from_blocks(table)
+    receiver.tia = [tia.scaled(1.0, 1.0, 0.0) for tia in receiver.tia]
+    receiver.switch_offset = np.asarray(offsets, dtype=float)
+    target = htf.solve_offsets(receiver, 40).port(1)
+    receiver.switch_offset = np.zeros(4)
+    columns = [htf.solve_port_current(receiver, [0.0, unit]).port(1) for unit in (1.0, 1j)]
+    matrix = np.array([[c.real for c in columns], [c.imag for c in columns]])
+    real, imag = np.linalg.solve(matrix, [target.real, target.imag])
+    return [[0.0, 0.0], [real, imag]]
+
+
+def test_blocks_feed_each_path_its_offset():
+    table = blocks_table()
+    table["port_feedthrough_a"] = current_for(table, [30e-6, -12e-6, 30e-6, -12e-6])
+    assert from_blocks(table).switch_offset == pytest.approx([30e-6, -12e-6, 30e-6, -12e-6], rel=1e-6)
+    # unequal paths of a pair: only the sum reaches the port, so it is split evenly
+    table["port_feedthrough_a"] = current_for(table, [50e-6, 0.0, 10e-6, 0.0])
+    assert from_blocks(table).switch_offset == pytest.approx([30e-6, 0.0, 30e-6, 0.0], abs=1e-12)
+
+
+def test_port_feedthrough_takes_the_part_blind_to_dv():
+    start, flip, stop = blocks.lo_timing()
+    time = np.arange(start - 30e-12, stop, 1.3e-12)
+    reference = 0.3
+    phase = 2 * np.pi * ((time - start) / T - reference)
+    current = 3e-7 * np.cos(phase + 0.4) + 1e-7 * np.cos(3 * phase - 1.0)
+    dv = blocks.LO_DV * np.interp(time, [flip, flip + 50e-12], [1.0, -1.0])
+    conduction = dv * 0.05 * (1 + np.cos(4 * phase))
+    common = 2e-3 * np.sin(4 * phase) ** 8
+    table = {"scale": time, "i(vrfp)": current - conduction + common, "i(vrfn)": -current + conduction + common}
+    harmonics = blocks.port_feedthrough(table, start, blocks.LO_PERIODS, reference)
+    assert abs(harmonics[0]) < 1e-12
+    assert harmonics[1] == pytest.approx(1.5e-7 * np.exp(0.4j), abs=1e-10)
+    assert abs(harmonics[2]) < 1e-10
+    assert harmonics[3] == pytest.approx(0.5e-7 * np.exp(-1.0j), abs=1e-10)
+
+
+def test_lo_port_needs_the_rf_currents(tmp_path):
+    start, _, stop = blocks.lo_timing()
+    time = np.arange(start - 30e-12, stop, 2e-12)
+    names = ["time"] + [f"i(v{node})" for node in blocks.BB_SWITCHES]
+    with open(tmp_path / "lo.dat", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for value in time:
+            handle.write(f"{value:.12e}" + " 1e-6" * 4 + "\n")
+    with pytest.raises(blocks.BlockError, match="no column i\\(vrfp\\)"):
+        blocks.lo_port(str(tmp_path / "lo.dat"))
+
+
+def test_missing_port_current_fails():
+    table = blocks_table()
+    del table["port_feedthrough_a"]
+    with pytest.raises(ParameterError, match="port_feedthrough_a"):
+        from_blocks(table)
+    table["port_feedthrough_a"] = [[0.0, 0.0]]
+    with pytest.raises(ParameterError, match="no fs coefficient"):
+        from_blocks(table)
 
 
 # sidebands
@@ -136,6 +264,22 @@ def test_kernel_repeats_the_direct_solution():
     assert result["irr_db"][0] == pytest.approx(direct["irr_db"], abs=1e-6)
     assert result["irr_direct_db"][0] == pytest.approx(direct["irr_direct_db"], abs=1e-6)
     assert result["leak_dbm"][0] == pytest.approx(direct["leak_dbm"], abs=1e-6)
+    receiver.switch_offset = np.array([30e-6, -20e-6, 10e-6, 40e-6])
+    direct = figures.corner_figures(receiver, harmonics=40)
+    result = montecarlo.run(receiver, r_switch, errors, harmonics=40)
+    assert result["leak_dbm"][0] == pytest.approx(direct["leak_dbm"], abs=1e-6)
+    assert result["irr_db"][0] == pytest.approx(direct["irr_db"], abs=1e-6)
+
+
+def test_drawn_path_offsets_leak_by_their_sigma():
+    # |sum_k s_k e_k P_k[1]|^2 = P^2 ((e_1 + e_3)^2 + (e_2 + e_4)^2), 4 sigma^2 P^2 on average
+    receiver = ideal()
+    sigma = 20e-6
+    errors = montecarlo.draw_errors(montecarlo.Sigmas(0, 0, 0, 0, 0, 0, sigma), 2000)
+    result = montecarlo.run(receiver, np.full(8, 20.0), errors, harmonics=40)
+    amplitude_squared = 10 ** (result["leak_dbm"] / 10) * 1e-3 * 2 * 100
+    first = 100 / 140 * math.sin(math.pi / 4) / math.pi
+    assert np.mean(amplitude_squared) == pytest.approx(4 * first ** 2 * 4 * sigma ** 2, rel=0.08)
 
 
 def test_truncation_is_converged():
@@ -170,7 +314,8 @@ def blocks_table():
     switch = {f"{p}{s}": gate(18.0, 0.235 * T, (p - 1) * T / 4, 50e-12) for p in range(1, 5) for s in "pn"}
     return {"f_lo": F_LO, "rf_cap_f": {"rfp": 0.5e-12, "rfn": 0.5e-12},
             "bb_cap_f": {"bip": 0.4e-12, "bin": 0.4e-12, "bqp": 0.4e-12, "bqn": 0.4e-12},
-            "bb_diff_cap_f": {"i": 40e-12, "q": 40e-12}, "switch": switch, "tia": {"i": tia, "q": dict(tia)}}
+            "bb_diff_cap_f": {"i": 40e-12, "q": 40e-12}, "switch": switch, "tia": {"i": tia, "q": dict(tia)},
+            "port_feedthrough_a": [[0.0, 0.0]] * 9}
 
 
 def test_blocks_give_a_receiver():
@@ -230,7 +375,7 @@ def seed_entry(table, ron_scale, width_shift, centre_shift, q_transfer=1.0, offs
            for k, pair in enumerate(("i", "q"))}
     h = complex(-140.0, -20.0) * q_transfer
     tia["q"]["h2m"] = [h.real, h.imag]
-    return {"switch": switch, "tia": tia}
+    return {"switch": switch, "tia": tia, "port_feedthrough_a": [[0.0, 0.0]] * 9}
 
 
 def test_common_moves_give_no_sigma_and_one_path_does():
@@ -247,9 +392,26 @@ def test_common_moves_give_no_sigma_and_one_path_does():
                          seed_entry(table, 1.0, 0.0, 4e-12, 1.01, (1e-3, -1e-3))]
     sigmas = montecarlo.sigmas_from_blocks(table)
     assert sigmas.centre == pytest.approx(4e-12 * math.sqrt(3 / 4 * 4 / 3) / 2, rel=1e-6)
+    assert sigmas.switch_offset == pytest.approx(0, abs=1e-15)
     # real part 0.01, imaginary part 0, pooled
     assert sigmas.tia_z == pytest.approx(0.01 / math.sqrt(2), rel=1e-6)
     assert sigmas.offset == pytest.approx(1e-3)
+
+
+def test_path_offset_sigma_is_pooled_from_the_seeds():
+    # seeds moving e_1 + e_3 by 2d and e_2 + e_4 by 2d: sums of rms sqrt(2) d, a path's d
+    table = blocks_table()
+    for pair in ("i", "q"):
+        table["tia"][pair].update({"yin2m": [0.04, 0.001], "h2m": [-140.0, -20.0]})
+    table["port_feedthrough_a"] = current_for(table, [5e-6, 5e-6, 5e-6, 5e-6])
+    d = 7e-6
+    table["mismatch"] = [seed_entry(table, 1.0, 0.0, 0.0), seed_entry(table, 1.0, 0.0, 0.0)]
+    table["mismatch"][0]["port_feedthrough_a"] = current_for(table, [5e-6 + d, 5e-6, 5e-6 + d, 5e-6])
+    table["mismatch"][1]["port_feedthrough_a"] = current_for(table, [5e-6, 5e-6 - d, 5e-6, 5e-6 - d])
+    assert montecarlo.sigmas_from_blocks(table).switch_offset == pytest.approx(d, rel=1e-6)
+    del table["mismatch"][1]["port_feedthrough_a"]
+    with pytest.raises(ParameterError):
+        montecarlo.sigmas_from_blocks(table)
 
 
 def test_sigmas_need_mismatch_runs():
@@ -288,6 +450,16 @@ def test_deck_parameters_are_set_on_their_own_lines():
         set_params(deck, {"missing": 1})
     with pytest.raises(SimulationError):
         set_params(deck + ".param image_tone=0\n", {"image_tone": 1})
+
+
+def test_deck_parameters_are_set_beside_others():
+    from model.transient import SimulationError, set_params
+    deck = "title\n.param ck_duty=0.5 ck_skew=0\n.param tdn_ck={ck_skew < 0 ? ck_skew + tck : ck_skew}\n"
+    out = set_params(deck, {"ck_duty": 0.5025, "ck_skew": "8e-12"})
+    assert ".param ck_duty=0.5025 ck_skew=8e-12\n" in out
+    assert ".param tdn_ck={ck_skew < 0 ? ck_skew + tck : ck_skew}\n" in out
+    with pytest.raises(SimulationError):
+        set_params(deck + ".param ck_skew=1p\n", {"ck_skew": 0})
 
 
 def test_expand_spells_out_root_outside_includes(tmp_path):

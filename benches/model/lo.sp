@@ -52,7 +52,9 @@ vbin xdut.bin 0 dc {vcm}
 vbqp xdut.bqp 0 dc {vcm}
 vbqn xdut.bqn 0 dc {vcm}
 
-.save i(vsup) i(vbip) i(vbin) i(vbqp) i(vbqn)
+* the RF sources' currents carry the switches' own charge into the port, which
+* model.blocks turns into each path's offset
+.save i(vsup) i(vbip) i(vbin) i(vbqp) i(vbqn) i(vrfp) i(vrfn)
 
 .control
 set num_threads=1
@@ -60,7 +62,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 tran 1p @TSTOP@ @TSTART@ @TMAX@ uic
-wrdata @OUT@/lo.dat i(vsup) i(vbip) i(vbin) i(vbqp) i(vbqn)
+wrdata @OUT@/lo.dat i(vsup) i(vbip) i(vbin) i(vbqp) i(vbqn) i(vrfp) i(vrfn)
 echo "lo_done = 1"
 .endc
 .end
