@@ -8,9 +8,10 @@ deck does), and the model gives both figures from them, so the direct ratio that
 holds over the sixteen ss samples is checked against the transistors here.
 
 The bench runs at the corner of the receiver's stated clock tolerance where CKP is high
-longest and CKN is late (model.bench), since there the image sits near 30 dB and the
-difference of the two ratios has to be small for the model to pass; with the ideal clock
-both images lie under the bar and any model figure passes. SIGNOFF_CK_DUTY and
+longest and CKN is late (model.bench). There the image comes up from near 60 dB to near
+37 dB in ss samples 1 and 2, so the -50 dBc bar on the difference of the two ratios holds
+the model within about 2 dB either way; with the ideal clock both images lie under the
+bar and any model figure above about 47 dB passes. SIGNOFF_CK_DUTY and
 SIGNOFF_CK_SKEW, where a row sets them, take the place of that clock. The image deck and
 the lo block deck both run at the clock, so the model's figures carry the same clock error
 as the transistors'. Away from the ideal clock the model also gives, on the side, the
