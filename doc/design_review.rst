@@ -360,8 +360,15 @@ README's commands in a new shell.
      - serious
      - The image bench's samples with the clock at the stated tolerance, where the image
        sits near 30 dB; the interval that the bar accepts printed.
-     - Not built yet: the image bench still runs ss samples 1 and 2 with the nominal
-       clock (``signoff/pending``, ``review_case_29``).
+     - The image bench runs ss samples 1 and 2 with the clock at its stated tolerance
+       (CKP high for 50.25%, CKN 8 ps late), its block decks at the same clock, and
+       prints the interval that the bar accepts (``model_direct_accept_min_db``,
+       ``model_direct_accept_max_db``). In ``signoff sim signoff/cuniq.toml image
+       --corner ss --samples 2`` the transistors read 37.3 and 38.1 dB and the model 37.9
+       and 38.2 dB (worst -61.3 dBc), and the bar accepted 35.5 to 39.6 dB and 36.2 to
+       40.7 dB, so a model without the image fails it. The image sits near 37 dB here,
+       not 33. Rows ``image_direct_transistors`` and ``image_direct_model_error``;
+       ``tests/test_image.py``.
    * - 30
      - READY's count of 17 reference cycles is 0.71 us only at 24 MHz; at 50 MHz READY
        came at 0.40 us on a baseband still drifting 6.8%.
@@ -375,7 +382,14 @@ README's commands in a new shell.
      - serious
      - Each switch's offset per corner and sample into the harmonic transfer function,
        and its spread in the Monte Carlo; model and transistor leakage side by side.
-     - Not built yet (``review_case_31``).
+     - The lo block deck saves the RF sources' currents; the switches' current into the
+       held port, to order 40, sets each path's series offset through the model's own
+       network, per corner and per sample, and its spread from the block decks' four
+       seeds enters the Monte Carlo. With ``signoff sim signoff/cuniq.toml model --corner
+       ss --samples 16``, ``python3 -m measure.leak_compare`` put the model within 1.40 dB
+       of the transistors in every sample (sample 3; 5.30 dB in sample 15 before), and
+       the nominal at -88.3 dBm against -87.0. ``tests/test_model.py`` (closed forms of
+       an offset in series with one path), ``tests/test_leak_compare.py``.
    * - 32
      - CI spent 190 processor-minutes against about 150: the model bench repeats whole
        rx runs, the retimer clocks through every whole-receiver run, and the image

@@ -445,6 +445,20 @@ Block decks aborted at ff outside sign-off
    passes (no model check, HSPICE compatibility). The block runner uses sign-off's file
    where it is given one and writes the same lines otherwise.
 
+Switch offsets matched at fs alone
+   Path offsets set so that the switches' current into the held port matched the model's
+   at fs alone read the ss leakage 11 dB low at nominal (-97.9 dBm against -87.0 dBm in
+   rx; scratch block runs). The port's 2fs, 3fs and higher content mixes back to fs
+   through the switches. The offsets now put on the port the tone that the whole current,
+   to order 40, puts there in the model's network, which reads -88.3 dBm.
+
+TIA current in the lo deck's ammeters
+   The unbiased TIAs' feedback resistors carry about -38.7 uA into every baseband ammeter
+   of the lo deck, and it drifts between the two windows. Its P-to-N difference swamps
+   the switches' own DC current of a few tens of nA, so switch offsets are taken from the
+   RF sources' currents, which no TIA reaches. The same drifting current sits under the
+   measured g(t) and may bias the pulse widths by up to about 2%; not examined yet.
+
 Layout of the quad
 ------------------
 
