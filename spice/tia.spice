@@ -27,25 +27,41 @@ xmc1 x1 VSS d1 d1 sky130_fd_pr__pfet_01v8 w=200 l=0.25 nf=20 ad=58 as=58 pd=11.6
 xmc2 x2 VSS d2 d2 sky130_fd_pr__pfet_01v8 w=200 l=0.25 nf=20 ad=58 as=58 pd=11.6 ps=31.6
 
 * first-stage loads
-* W 34.4 L 4: 72 uA in strong inversion (gm/Id 7.5), which halves their share
-* of the offset against a weak-inversion load of the same area. They take
-* under two thirds of the pair current: the common-mode load carries the
-* rest, so a small error in either current moves the first-stage level, and
-* with it the second-stage current, little.
-xmn1 x1 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=34.4 l=4 nf=4 ad=9.976 as=9.976 pd=2.32 ps=19.52
-xmn2 x2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=34.4 l=4 nf=4 ad=9.976 as=9.976 pd=2.32 ps=19.52
+* W 60 L 2 over 3.5 kohm (res_high_po W 1.41 L 14) each. The resistor drops
+* about 0.25 V and cuts the load's effective gm to a few tenths of its own:
+* undegenerated W 34.4 L 4 loads made 35% of the TIA's output noise at 2 MHz,
+* these with their resistors under a tenth (.noise by device at tt, scratch
+* deck). About 86 uA each at tt, under two thirds of the pair current: the
+* common-mode load carries the rest, so a small error in either current moves
+* the first-stage level, and with it the second-stage current, little.
+xmn1 x1 vbl sl1 VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=4 ad=17.4 as=17.4 pd=2.32 ps=32.32
+xmn2 x2 vbl sl2 VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=4 ad=17.4 as=17.4 pd=2.32 ps=32.32
+xrl1 sl1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=14
+xrl2 sl2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=14
+* vbl: a quarter-size copy of a load (W 15 L 2 over four of its resistors in
+* series) on 21.5 uA from VBP. Source W 27.6 puts the first-stage level at
+* 0.70 V at tt (signoff sim tia --corner tt).
+xmpv vbl VBP VDD VDD sky130_fd_pr__pfet_01v8 w=27.6 l=0.5 nf=2 ad=8.004 as=8.004 pd=1.16 ps=28.76
+xmnv vbl vbl sv VSS sky130_fd_pr__nfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=15.58 ps=15.58
+xrva sv sva VSS sky130_fd_pr__res_high_po w=1.41 l=14
+xrvb sva svb VSS sky130_fd_pr__res_high_po w=1.41 l=14
+xrvc svb svc VSS sky130_fd_pr__res_high_po w=1.41 l=14
+xrvd svc VSS VSS sky130_fd_pr__res_high_po w=1.41 l=14
 * Common-mode load of the first stage. Each output carries one device on its
 * own gate and one on the other output's gate, so both outputs always sink
 * the same current: no differential conductance, even for large swings, and
 * a diode of 0.55 mS a side for the common mode, with no node of its own to
 * slow it. It sets the first-stage level to 0.70 V (stage1_cm_v, signoff
-* sim tia --corner tt). W 15 L 2: 22 uA each; 30 um2 keeps the gate load on
-* x1/x2 near 0.3 pF.
-xmd1 x1 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=1.16 ps=16.16
-xmd2 x2 x2 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=1.16 ps=16.16
-xmx1 x1 x2 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=1.16 ps=16.16
-xmx2 x2 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=1.16 ps=16.16
-* vbn replica: 40 uA into W 19 L 4, near the density of xmn1/xmn2
+* sim tia --corner tt). W 10 L 2: 14.6 uA each at tt, two thirds of the
+* former W 15, which cuts their 41% share of the output noise. At W 7.5 the
+* first-stage level rested on the difference of two large currents (3% of
+* vbl source width moved it 10 mV) and the output common mode came within
+* 5 mV of its bound at ss, 1.3 V, 70 C (signoff sim tia --samples 16).
+xmd1 x1 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xmd2 x2 x2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xmx1 x1 x2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xmx2 x2 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+* vbn replica for the second stage's cascode: 40 uA into W 19 L 4
 xmpn vbn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=5 ad=13.92 as=13.92 pd=2.9 ps=22.1
 xmnr vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=19 l=4 nf=2 ad=5.51 as=5.51 pd=1.16 ps=20.16
 
@@ -219,27 +235,30 @@ xmrs2 bu bn VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=1.1
 xmrs3 bp bu VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * feedback
-* 2 kohm and 24 pF: transimpedance pole at 3.3 MHz. W 5.7: four times the
-* area of a 2.85 um resistor halves the I-to-Q spread of RF. CF as eight
-* 38.6 um units a side.
-xrf1 oap INP VSS sky130_fd_pr__res_high_po w=5.7 l=33.82
-xrf2 oan INN VSS sky130_fd_pr__res_high_po w=5.7 l=33.82
-xcf1a oap INP sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcf1b oap INP sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcf1c oap INP sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcf1d oap INP sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcf1e oap INP sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcf1f oap INP sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcf1g oap INP sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcf1h oap INP sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcf2a oan INN sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcf2b oan INN sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcf2c oan INN sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcf2d oan INN sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcf2e oan INN sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcf2f oan INN sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcf2g oan INN sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcf2h oan INN sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
+* 3 kohm and 16 pF: transimpedance pole at 3.3 MHz. The OTA integrates at
+* the IF, so the TIA's input impedance follows RF: 3 kohm against 2 raised the
+* port's real part at ff from 41.6 to 48.3 ohm and S11 from -7.4 to -8.4 dB
+* (signoff sim match --corner ff). A pole at 2.2 MHz slowed the baseband's
+* settling past the drift gate. W 5.7: four times the area of a 2.85 um
+* resistor halves the I-to-Q spread of RF. CF as eight 31.5 um units a side.
+xrf1 oap INP VSS sky130_fd_pr__res_high_po w=5.7 l=51.41
+xrf2 oan INN VSS sky130_fd_pr__res_high_po w=5.7 l=51.41
+xcf1a oap INP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf1b oap INP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf1c oap INP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf1d oap INP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf1e oap INP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf1f oap INP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf1g oap INP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf1h oap INP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf2a oan INN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf2b oan INN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf2c oan INN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf2d oan INN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf2e oan INN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf2f oan INN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf2g oan INN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf2h oan INN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * output pole
 * 5 kohm into 7.6 pF plus the 2 pF load: second pole at 3.3 MHz. W 2.82 for
