@@ -418,8 +418,11 @@ README's commands in a new shell.
      - moderate
      - Both in ``signoff/pending`` with their best figures; an analysis and up to three
        recorded attempts each.
-     - The rows are listed; the analysis and attempts are not done yet
-       (``s11_stretch``, ``noise_figure_stretch``).
+     - ``doc/failures.rst`` holds both analyses and the attempts. S11: RF 3 kohm with the
+       pole kept at 3.3 MHz reads -8.42 dB at ff (met; CI on ae3de70). Noise: degenerated
+       loads and lighter common-mode loads took the estimate from 15.0 to 12.2 dB at ss;
+       the row is out of reach at this power and stays in ``signoff/pending``
+       (``noise_figure_stretch``).
    * - 35
      - The clock input draws 0.383 mW beside the rail's 5.72 mW, and with EN low LO1
        and LO2 keep toggling.

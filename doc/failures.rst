@@ -274,6 +274,67 @@ Common-mode reference at the supply and temperature crossings (open)
    missed; the reference needs a term that tracks temperature apart from the supply.
    Listed in ``signoff/pending``.
 
+Noise figure over its stretch row: analysis
+   A per-device .noise of one TIA at 2 MHz (a scratch copy of the noise deck's set-up:
+   both TIAs on one bias branch, 2 pF loads, the path capacitors and 2(100 + 2 Ron) across
+   the inputs) put 4.45e-15 V2/Hz at the output at tt: the common-mode load devices 40.4%,
+   the NMOS loads 34.9%, the input pair 21.1%, the output resistors 2.7% and RF 0.6%; 1/f
+   was 16.9%. The loads' gm was 57% of the pair's, yet they made 3.6 times its noise, and
+   the kit's nfet_01v8 gives 2.0 to 2.3 times 4kT gm of drain noise at these sizes. The
+   model at ss read 14.96 dB, a noise factor of 31.3 of which the TIAs were 29.4. With
+   every load silent the pair and resistors would still leave about 9.5 dB; 8 dB needs
+   the pair's own input noise cut by about 40% as well, about 1.6 times its current, or
+   0.38 mW more for both TIAs at tt against the 0.14 mW that the power row left. The row
+   is out of reach with this OTA at this power; the load noise is what can be had.
+
+Noise attempt 1: degenerated NMOS loads (kept)
+   The W 34.4 L 4 loads became W 60 L 2 over 3.5 kohm of res_high_po on a new bias line
+   from a quarter-size copy. The TIA's output noise at 2 MHz fell by 28% at tt, 30% at ss
+   and 26% at ff (.noise by device), and the model at ss read 13.50 dB against 14.96. One
+   TIA drew 1.428 mW at tt against 1.405, the first-stage level moved under 2 mV, and the
+   differential margin at ff fell from 61.8 to 60.8 degrees (tia bench, nominal).
+
+Noise attempt 2: common-mode loads at half their current (reverted)
+   On top of attempt 1, W 7.5 common-mode devices (about 11 uA each) with the NMOS loads
+   taking the difference read 12.17 dB at ss (model). The first-stage level then rested on
+   the difference of two large currents: 3% more width in the bias source moved it 10 mV
+   and the second-stage current 14% (scratch op at tt). Over 16 samples the output common
+   mode reached 25.1 mV from 0.30 V at ss, 1.3 V, 70 C, 5 mV from its bound, and the
+   common-mode margin fell to 70.4 degrees in the worst ss sample. Reverted.
+
+Noise attempt 3: common-mode loads at two thirds of their current (kept)
+   W 10 common-mode devices (14.6 uA each at tt) with the bias source at W 27.6 keep the
+   first-stage level at 0.70 V. With the S11 change below the model reads 12.24 dB at ss
+   (11.14 at tt, 11.15 at ff; TIAs 89% of it) in the CI run on commit ae3de70. The row
+   stays missed, for the reason in the analysis above, and stands in ``signoff/pending``
+   with that figure. Power at tt rose from 5.86 to 5.94 mW.
+
+S11 at ff: analysis
+   The model splits the port at ff into 39.2 + j16.3 ohm: with the baseband pair's
+   impedance at zero the port is still 24.7 ohm, with the switches' resistance at zero
+   15.1 + j7.5 ohm. About 24 of the 39 ohm come from the switches, and the spread from ss
+   (107 ohm) to ff comes mostly from Ron and the pulse width, which the TIA cannot change.
+   Scaling the pair's impedance by 1.5 gave -8.17 dB at ff and -15.95 dB at ss. Because
+   the OTA integrates at the IF, the TIA's input impedance is about j ZF/|A|, so it
+   follows RF at a fixed pole.
+
+S11 attempt 1: RF 2.6 kohm, CF 18.5 pF (superseded)
+   The model at ff read -7.53 dB and the match bench at tt -10.88 dB. The reactance grew
+   with the real part and the model left about -8.0 dB at ff, too close to the row.
+
+S11 attempt 2: RF 2.8 kohm, CF 25.7 pF, pole at 2.2 MHz (reverted)
+   The match bench read -8.80 dB at ff, but at ss it gave no figure: the I outputs drifted
+   by 1.96% of the tone across the window (limit 1%). The lower pole slows the baseband's
+   own settling after the LO starts (a decaying term of 4.5 to 6.7 mV with a time constant
+   of 60 to 130 ns at the window's start). Reverted.
+
+S11 attempt 3: RF 3.0 kohm, CF 16 pF, pole kept at 3.3 MHz (kept)
+   With the noise changes the match bench read -8.42 dB at ff (48.31 + j23.90 ohm),
+   -11.34 dB at tt and -15.80 dB at ss in scratch runs, and the CI run on commit ae3de70
+   read the same (-8.42, -11.34 and -15.80 dB), so the stretch row is met. The
+   transimpedance rises by 1.5, so the conversion gain rose by about 3 dB (25.3 dB at ss)
+   and the blocker rejection with it (29.1 dB at ff).
+
 Whole receiver
 --------------
 
@@ -652,3 +713,6 @@ CI processor time far over its aim (open: 185.5 processor-minutes against about 
    and the image bench's rows come first so that its long runs start early. The CI run on
    85d8882 took 29.0 minutes and 185.5 processor-minutes, still over the aim of about 150;
    the tia bench's 83 runs (1973 s) are now the second largest share after rx.
+   The CI run on ae3de70 read 57.3 minutes and 264.8 processor-minutes while sharing the
+   machine with other simulations; its rx iterations matched 85d8882's and only the load
+   time per iteration rose, so it is not a figure of the benches.

@@ -4,7 +4,7 @@ I/Q error budget
 .. This file is generated: the table below is the output of
    ``python3 -m measure.iq_budget build/signoff/cuniq/spec/rx build/signoff/cuniq/spec/tia``
    run on the folders of ``signoff run signoff/cuniq.toml`` in the ``.ci/run`` on commit
-   85d8882 (clean clone beside the locked limits). Only this header is written by hand.
+   ae3de70 (clean clone beside the locked limits). Only this header is written by hand.
 
 The receiver's I/Q error at ss, 1.3 V, 0 C over the 16 fixed-seed mismatch samples, from
 settled windows, with the quad extracted from its layout. The budget is a sigma of at
@@ -15,7 +15,7 @@ devices, so it is compared by sigma, not sample by sample). The largest errors o
 one sample, read from the same post logs, are 1.07% in gain and 0.46 degree in phase.
 The model's Monte Carlo at ss (model bench, same run) gives 0.67% and 0.30 degree.
 
-From 16 samples of the rx bench; worst image rejection 43.4 dB, median 49.8 dB.
+From 16 samples of the rx bench; worst image rejection 44.1 dB, median 47.0 dB.
 
 .. list-table::
    :header-rows: 1
@@ -25,20 +25,20 @@ From 16 samples of the rx bench; worst image rejection 43.4 dB, median 49.8 dB.
      - phase error sigma (deg)
      - how it was taken
    * - whole receiver
-     - 0.48
-     - 0.28
+     - 0.59
+     - 0.31
      - I against Q on the wanted tone, fitted with DC and drift
    * - LO pulse widths and centres
-     - 0.52 (width)
-     - 0.17 (centre)
+     - 0.55 (width)
+     - 0.18 (centre)
      - Q's pulses against I's at the switch turn-on level, from the switch gates
    * - switches and TIAs (what the pulses leave)
-     - 0.26
-     - 0.16
+     - 0.36
+     - 0.18
      - the receiver's error less its fitted share on the pulse figures
    * - TIAs alone (tia bench)
-     - 0.33
-     - 0.18
+     - 0.41
+     - 0.23
      - I-minus-Q closed-loop transimpedance at 2 MHz, both TIAs on one bias branch
 
-Gain error against width error: slope 0.78, correlation 0.85. Phase error against centre error: slope 1.33, correlation 0.82.
+Gain error against width error: slope 0.85, correlation 0.79. Phase error against centre error: slope 1.47, correlation 0.83.
