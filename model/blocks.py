@@ -307,6 +307,18 @@ def pulse(time, g, step):
     return g_on, area / g_on, centre
 
 
+def lo_windows(table, start, periods, period, step):
+    """The lo deck's two windows, [start, start + periods T) and the one (periods + 1) T
+    later: the run's time, the later window's start, the grid's count and its offsets."""
+    time = table["scale"]
+    later = start + (periods + 1) * period
+    count = int(round(periods * period / step))
+    tau = np.arange(count) * step
+    if time[0] > start + 1e-15 or time[-1] < later + count * step - 1e-15:
+        raise BlockError(f"the run covers {time[0]:.4g} to {time[-1]:.4g} s, short of the windows")
+    return time, later, count, tau
+
+
 def lo_switches(table, start, periods, dv, period=T_LO, step=LO_GRID):
     """Per switch: g_on, width, area and centre (phase after switch 1p), means over the
     pulses, and the Fourier coefficients of g(t) with the time origin at switch 1p's centre.
@@ -316,12 +328,7 @@ def lo_switches(table, start, periods, dv, period=T_LO, step=LO_GRID):
     joined from its two ends. Returns the switches, the pulses' spread, and switch 1p's
     centre in periods after `start`, the time origin of the coefficients.
     """
-    time = table["scale"]
-    later = start + (periods + 1) * period
-    count = int(round(periods * period / step))
-    tau = np.arange(count) * step
-    if time[0] > start + 1e-15 or time[-1] < later + count * step - 1e-15:
-        raise BlockError(f"the run covers {time[0]:.4g} to {time[-1]:.4g} s, short of the windows")
+    time, later, count, tau = lo_windows(table, start, periods, period, step)
     half = int(round(period / 4 / step))
     offsets = np.arange(-half, half)
     raw, alone = {}, {}
@@ -375,12 +382,7 @@ def port_feedthrough(table, start, periods, reference, period=T_LO, step=LO_GRID
     RFP and RFN alike is left out. Its part blind to dv is the mean of the two windows,
     whose dv parts cancel.
     """
-    time = table["scale"]
-    later = start + (periods + 1) * period
-    count = int(round(periods * period / step))
-    tau = np.arange(count) * step
-    if time[0] > start + 1e-15 or time[-1] < later + count * step - 1e-15:
-        raise BlockError(f"the run covers {time[0]:.4g} to {time[-1]:.4g} s, short of the windows")
+    time, later, count, tau = lo_windows(table, start, periods, period, step)
     differential = (table["i(vrfp)"] - table["i(vrfn)"]) / 2
     current = (np.interp(start + tau, time, differential) + np.interp(later + tau, time, differential)) / 2
     orders = np.arange(PORT_HARMONICS + 1)
