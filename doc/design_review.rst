@@ -419,7 +419,8 @@ README's commands in a new shell.
      - Both in ``signoff/pending`` with their best figures; an analysis and up to three
        recorded attempts each.
      - ``doc/failures.rst`` holds both analyses and the attempts. S11: RF 3 kohm with the
-       pole kept at 3.3 MHz reads -8.42 dB at ff (met; CI on ae3de70). Noise: degenerated
+       pole kept at 3.3 MHz reads -8.42 dB at ff (CI on ae3de70; met at tt, ss and ff,
+       not at ff, 1.65 V, 0 C: -6.53 dB, in ``signoff/pending``). Noise: degenerated
        loads and lighter common-mode loads took the estimate from 15.0 to 12.2 dB at ss;
        the row is out of reach at this power and stays in ``signoff/pending``
        (``noise_figure_stretch``).

@@ -331,12 +331,14 @@ S11 attempt 2: RF 2.8 kohm, CF 25.7 pF, pole at 2.2 MHz (reverted)
 S11 attempt 3: RF 3.0 kohm, CF 16 pF, pole kept at 3.3 MHz (kept)
    With the noise changes the match bench read -8.42 dB at ff (48.31 + j23.90 ohm),
    -11.34 dB at tt and -15.80 dB at ss in scratch runs, and the CI run on commit ae3de70
-   read the same (-8.42, -11.34 and -15.80 dB), so the stretch row is met. The
-   transimpedance rises by 1.5, so the conversion gain rose by about 3 dB (25.3 dB at ss)
-   and the blocker rejection with it (29.1 dB at ff).
-   Off the row's corners, rx at ff, 0 C, 1.65 V read -6.53 dB (the circuit before was
-   never run there), and the output common mode at ss, 1.3 V, 70 C, not a row, moved
-   from 15.6 to 22.0 mV from 0.30 V over 16 samples (tia bench, scratch runs). The loop
+   read the same (-8.42, -11.34 and -15.80 dB), so the stretch row is met at tt, ss and
+   ff. The transimpedance rises by 1.5, so the conversion gain rose by about 3 dB (25.3 dB
+   at ss) and the blocker rejection with it (29.1 dB at ff).
+   Off the corners that the benches run, but inside the row's 1.3 to 1.65 V and 0 to
+   70 C, rx at ff, 0 C, 1.65 V read -6.53 dB (the circuit before was never run there), so
+   the stretch row is missed there and stands in ``signoff/pending`` with that figure.
+   The output common mode at ss, 1.3 V, 70 C, not a row, moved from 15.6 to 22.0 mV from
+   0.30 V over 16 samples (tia bench, scratch runs). The loop
    gain at 2 MHz fell from 3.30 to 2.33 at ss, which the model reads as a phase-error
    sigma of 0.38 degree against 0.30.
 

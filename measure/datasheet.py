@@ -135,7 +135,7 @@ CHARACTERISTICS = (
          "deg", "schematic"),
     Line("TIA phase margin, common mode", "tt, ss, ff, 16 samples each", ("tia_pm_cm", "tia_pm_cm_samples"),
          "deg", "schematic"),
-    Line("TIA output common mode from 0.30 V", "tt, ss, ff and two crossings, 16 samples each",
+    Line("TIA output common mode from 0.30 V", "tt, ss, ff, ff at 1.3 V 70 C and ss at 1.65 V 0 C, 16 samples each",
          ("tia_common_mode", "tia_common_mode_lowrail_hot", "tia_common_mode_highrail_cold"), "mV", "schematic"),
     Line("LO gap between adjacent phases", "tt, ss, ff, 16 samples each, share of the fs period", ("lo_gap",),
          "%", "schematic LO chain, extracted quad", digits=2),

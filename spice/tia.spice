@@ -167,14 +167,14 @@ xm2b2 oap g VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.25 nf=5 ad=13.05 as=13.05 p
 * ff with 1.3 and 1.65 V at 0 and 70 C (vref_v, vocm_out, signoff sim tia,
 * nominal), and vref 0.3009 to 0.3072 V over the 27 points of tt, ss and ff,
 * 1.3, 1.5 and 1.65 V and 0, 27 and 70 C (scratch op). Over 16 samples
-* (vocm_err_mv, signoff sim tia) the common mode stays within 10.2 mV of
-* 0.30 V at tt, 12.3 at ss and 15.9 at ff, and within 14.5 mV at ff, 1.3 V,
-* 70 C, 11.7 at ss, 1.65 V, 0 C, 15.6 at ss, 1.3 V, 70 C and 15.9 at ff,
-* 1.65 V, 0 C. Mismatch moves vref by about 2.3 mV sigma (scratch op over 16
-* samples at tt; 0.2997 to 0.3074 V over the ss samples, nominal 0.3031),
-* mostly through the PMOS mirror ratio. The reference draws about 25 uA from
-* VDD at tt. The kit's PNP spreads with the resistor corner and with
-* mismatch; it has no process corner of its own.
+* (vocm_err_mv, signoff sim tia) the common mode stays within 15.6 mV of
+* 0.30 V at ss, 17.5 at ff, 1.3 V, 70 C, 12.0 at ss, 1.65 V, 0 C (CI run on
+* commit ae3de70) and 22.0 at ss, 1.3 V, 70 C (scratch runs). Mismatch
+* moves vref by about 2.3 mV sigma (scratch op over 16 samples at tt;
+* 0.2997 to 0.3074 V over the ss samples, nominal 0.3031), mostly through
+* the PMOS mirror ratio. The reference draws about 25 uA from VDD at tt.
+* The kit's PNP spreads with the resistor corner and with mismatch; it has
+* no process corner of its own.
 
 * PTAT loop
 * Unit W 32 L 1, eight in parallel for the wide side: 5.1 uA at tt, gm/Id 22,

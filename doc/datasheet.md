@@ -129,7 +129,7 @@ From `signoff run signoff/cuniq.toml`, CI run on commit ae3de70.
 | Clock input power, CKP and CKN | tt, ss, ff | 0.270 | 0.383 | 0.488 | mW | extracted quad |
 | TIA phase margin, differential | tt, ss, ff, 16 samples each | 70.6 | 79.0 | 82.8 | deg | schematic |
 | TIA phase margin, common mode | tt, ss, ff, 16 samples each | 75.1 | 81.8 | 83.3 | deg | schematic |
-| TIA output common mode from 0.30 V | tt, ss, ff and two crossings, 16 samples each | 1.2 |  | 17.5 | mV | schematic |
+| TIA output common mode from 0.30 V | tt, ss, ff, ff at 1.3 V 70 C and ss at 1.65 V 0 C, 16 samples each | 1.2 |  | 17.5 | mV | schematic |
 | LO gap between adjacent phases | tt, ss, ff, 16 samples each, share of the fs period | 1.18 |  | 3.83 | % | schematic LO chain, extracted quad |
 | LO overlap above 0.78 V | tt, ss, ff, 16 samples each | 0 |  | 0 | ps | schematic LO chain, extracted quad |
 | Model gain against the transistors | tt, ss, ff | 0.07 | 0.07 | 0.26 | dB | model and extracted quad |
@@ -137,11 +137,15 @@ From `signoff run signoff/cuniq.toml`, CI run on commit ae3de70.
 | Sequencer hold slack | slow and fast Liberty, 5% derate | 0.22 | 0.22 | 0.22 | ns | routed layout |
 <!-- end characteristics -->
 
+At ss, 1.3 V, 70 C the TIA output common mode reaches 22.0 mV from 0.30 V over 16 samples
+(tia bench, scratch runs of the present TIA).
+
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the model
 folds the source and switch noise through every harmonic and adds the TIAs' own output
 noise from `.noise` of the TIA deck. The stretch rows (S11 at most -8 dB, noise figure at
 most 8 dB) are printed by sign-off and gate nothing; where they are missed, `signoff/pending`
-lists them.
+lists them. S11 is -6.53 dB at ff, 1.65 V, 0 C, so that row is not met (rx bench,
+a scratch run of the present circuits).
 
 ## Area
 
