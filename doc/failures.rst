@@ -338,9 +338,9 @@ S11 attempt 3: RF 3.0 kohm, CF 16 pF, pole kept at 3.3 MHz (kept)
    70 C, rx at ff, 0 C, 1.65 V read -6.53 dB (the circuit before was never run there), so
    the stretch row is missed there and stands in ``signoff/pending`` with that figure.
    The output common mode at ss, 1.3 V, 70 C, not a row, moved from 15.6 to 22.0 mV from
-   0.30 V over 16 samples (tia bench, scratch runs). The loop
-   gain at 2 MHz fell from 3.30 to 2.33 at ss, which the model reads as a phase-error
-   sigma of 0.38 degree against 0.30.
+   0.30 V over 16 samples (tia bench, scratch runs). The loop gain at 2 MHz fell from
+   3.30 to 2.33 at ss, which the model reads as a phase-error sigma of 0.38 degree
+   against 0.30.
 
 Whole receiver
 --------------
